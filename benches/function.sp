@@ -1,0 +1,33 @@
+function: passband gain and stopband rejection of the whole IP
+* ==============================================================================
+* function.sp    200 Hz and 6 kHz tones through the whole IP after wake-up
+* ==============================================================================
+
+.param t_release=300u t_hold={66.75*period} t_tone=3m m_tone=0.25
+.include benches/include/ip_fixture.spice
+.include benches/include/measure.spice
+.model wake_sequencer_cosim d_cosim simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+
+iin_p  0 inp dc 20n sin(20n {20n*m_tone} 200 {t_tone})
+iin_n  0 inn dc 20n sin(20n {-20n*m_tone} 200 {t_tone})
+iin_hp 0 inp dc 0 sin(0 {20n*m_tone} 6k {t_tone})
+iin_hn 0 inn dc 0 sin(0 {-20n*m_tone} 6k {t_tone})
+
+.control
+set num_threads=1
+tran 2u 15m 4m 2u
+
+linearize i(vsense_p) i(vsense_n)
+let window = (time ge 5m)*(time lt 15m)
+let out_d  = i(vsense_p) - i(vsense_n)
+let tone   = 40n*m_tone
+let gain_db     = 20*log10(harmonic(out_d, time, window, 200)/tone)
+let gain_6k_db  = 20*log10(harmonic(out_d, time, window, 6k)/tone)
+let rejection_db = gain_db - gain_6k_db
+
+echo "gain_db = $&gain_db"
+echo "gain_6k_db = $&gain_6k_db"
+echo "rejection_db = $&rejection_db"
+.endc
+.end

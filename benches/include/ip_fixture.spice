@@ -1,0 +1,41 @@
+* ==============================================================================
+* ip_fixture.spice    supplies, pins and loads of the whole-IP benches
+* ==============================================================================
+
+* Each bench that includes this file drives inp and inn with its own current
+* sources and sets t_release (PD release) and t_hold (clock stop, placed in a
+* low half of the clock, or past the end of the run to keep it running).
+
+.param period=30.5176u
+
+* ------------------------------------------------------------------------------
+* Supplies, ramped with PD high
+* ------------------------------------------------------------------------------
+
+vdda_src vdda 0 pwl(0 0 50u {vdd})
+vddd_src vddd 0 pwl(0 0 50u {vddd})
+
+* ------------------------------------------------------------------------------
+* Pins
+* ------------------------------------------------------------------------------
+
+vpd_src pd_src 0 pwl(0 0 50u {vddd} {t_release} {vddd} {t_release+5n} 0)
+rpd     pd_src pd 1k
+
+vclk_free clk_free 0 pulse(0 {vddd} 0 5n 5n {period/2-5n} {period})
+bclk_src  clk_src  0 v = v(clk_free)*u({t_hold}-time)
+rclk      clk_src  clk 1k
+cclk      clk      0 20f
+
+vtrim_high trim_high 0 {vddd}
+rt2 trim_high trim2 1k
+rt1 trim1     0     1k
+rt0 trim0     0     1k
+
+cready ready 0 20f
+
+.include benches/include/terminations.spice
+
+.include spice/ilinlog_biquad_core.spice
+.include spice/ilinlog_biquad.spice
+xdut vdda vddd 0 inp inn outp outn clk pd trim2 trim1 trim0 ready ilinlog_biquad

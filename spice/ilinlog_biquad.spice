@@ -1,0 +1,42 @@
+* ==============================================================================
+* ilinlog_biquad.spice    whole IP: analog core, sequencer and drivers
+* ==============================================================================
+
+* The sequencer runs in Icarus through d_cosim. Each deck that uses this file
+* defines the model wake_sequencer_cosim with the path of the compiled vvp,
+* because only a deck knows the project's root.
+
+.model ilinlog_adc adc_bridge(in_low=0.5 in_high=1.0)
+.model ilinlog_dac dac_bridge(out_low=0 out_high=1.8 t_rise=2n t_fall=2n)
+
+.subckt ilinlog_biquad vdda vddd vss inp inn outp outn clk pd trim2 trim1 trim0 ready
+
+xcore vdda vss inp inn outp outn bias_en pre fast trim2 trim1 trim0 ilinlog_biquad_core
+
+* ------------------------------------------------------------------------------
+* Pin receivers
+* ------------------------------------------------------------------------------
+
+xrx_clk clk vss vss vddd vddd clk_rx sky130_fd_sc_hd__buf_2
+xrx_pd  pd  vss vss vddd vddd pd_rx  sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Wake-up sequencer
+* ------------------------------------------------------------------------------
+
+abridge_in  [clk_rx pd_rx] [clk_d pd_d] ilinlog_adc
+asequencer  [clk_d pd_d] [bias_en_d pre_d fast_d ready_d] wake_sequencer_cosim
+abridge_out [bias_en_d pre_d fast_d ready_d] [bias_en_l pre_l fast_l ready_l] ilinlog_dac
+
+* ------------------------------------------------------------------------------
+* Control drivers
+* ------------------------------------------------------------------------------
+
+* The bridge outputs are ideal levels, so every control is rebuilt by a kit
+* buffer on VDDD before it reaches an analog gate or the READY pin.
+xdrv_en    bias_en_l vss vss vddd vddd bias_en sky130_fd_sc_hd__buf_2
+xdrv_pre   pre_l     vss vss vddd vddd pre     sky130_fd_sc_hd__buf_2
+xdrv_fast  fast_l    vss vss vddd vddd fast    sky130_fd_sc_hd__buf_2
+xdrv_ready ready_l   vss vss vddd vddd ready   sky130_fd_sc_hd__buf_2
+
+.ends ilinlog_biquad

@@ -1,0 +1,69 @@
+* ==============================================================================
+* ilinlog_biquad_core.spice    analog core of the log-domain biquad
+* ==============================================================================
+
+.subckt ilinlog_biquad_core vdda vss inp inn outp outn bias_en pre fast trim2 trim1 trim0
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+
+xreference vdda vss bias_en iref bias_reference
+xmirror    vdda vss bias_en fast trim2 trim1 trim0 iref
++          pbias_trim nbias_trim pbias_fixed nbias_fixed bias_mirror
+
+* ------------------------------------------------------------------------------
+* Input compressor and common-mode loop
+* ------------------------------------------------------------------------------
+
+xcompressor vdda vss inp inn lup lun cm_sense cm_ctrl
++           pbias_trim nbias_trim pbias_fixed nbias_fixed log_compressor
+xcmfb       vdda vss bias_en cm_sense cm_ctrl nbias_fixed pbias_fixed cmfb_ota
+
+* ------------------------------------------------------------------------------
+* Integrators
+* ------------------------------------------------------------------------------
+
+* Integrator 1 takes the lifted y states crossed (lfp from y_n), which gives
+* the minus sign of the differential feedback. Its damping and injection are off.
+xintegrator1 vdda vss lup lun ly_n ly_p a_p a_n la_p la_n vss vss pre vpre_a rail casc
++            pbias_trim nbias_trim log_integrator
+
+* Integrator 2 has no feedback input, and its damping sinks run on the trim line.
+xintegrator2 vdda vss la_p la_n vss vss y_p y_n ly_p ly_n nbias_trim inject pre vpre_y rail casc
++            pbias_trim nbias_trim log_integrator
+
+* The replica also holds the drain rail of the E+ devices and the cascode line,
+* which keep every translinear drain near the V_DS of its diode.
+xreplica vdda vss bias_en pre vpre_a vpre_y inject rail casc
++        pbias_trim nbias_trim pbias_fixed nbias_fixed precharge_replica
+
+* ------------------------------------------------------------------------------
+* Output expander
+* ------------------------------------------------------------------------------
+
+xexpander vss casc y_p y_n outp outn exp_expander
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ------------------------------------------------------------------------------
+
+cw_lup     lup         vss 20f
+cw_lun     lun         vss 20f
+cw_la_p    la_p        vss 30f
+cw_la_n    la_n        vss 30f
+cw_ly_p    ly_p        vss 40f
+cw_ly_n    ly_n        vss 40f
+cw_cmsense cm_sense    vss 20f
+cw_cmctrl  cm_ctrl     vss 20f
+cw_pt      pbias_trim  vss 100f
+cw_nt      nbias_trim  vss 100f
+cw_pf      pbias_fixed vss 100f
+cw_nf      nbias_fixed vss 100f
+cw_vprea   vpre_a      vss 30f
+cw_vprey   vpre_y      vss 30f
+cw_inject  inject      vss 30f
+cw_rail    rail        vss 100f
+cw_casc    casc        vss 50f
+
+.ends ilinlog_biquad_core
