@@ -4,7 +4,8 @@ distortion: THD and output common-mode shift at 200 Hz, m = 0.5
 * ==============================================================================
 
 * The clock stops in a low half after READY, 66.75 periods from the start.
-.param t_release=300u t_hold={66.75*period} t_tone=3m m_tone=0.5
+.param t_release=300u t_hold={66.75*period} t_again=1 t_tone=3m m_tone=0.5
+.csparam m_tone=m_tone
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
@@ -19,6 +20,7 @@ tran 2u 15m 1.5m 2u
 
 let t_ready = 1
 meas tran t_ready when v(ready)=0.9 rise=1
+echo "t_ready = $&t_ready"
 
 linearize i(vsense_p) i(vsense_n)
 let rest   = (time ge 2.5m)*(time lt 3m)
@@ -30,7 +32,6 @@ let thd_db = thd_db(out_d, time, window, 200)
 let cm_shift_pct = vecmax(abs(out_cm - cm_rest)*window)/cm_rest*100
 let gain_200_db = 20*log10(harmonic(out_d, time, window, 200)/(40n*m_tone))
 
-echo "t_ready = $&t_ready"
 let cm_rest_na = cm_rest*1e9
 echo "cm_rest_na = $&cm_rest_na"
 echo "gain_200_db = $&gain_200_db"

@@ -3,67 +3,68 @@ wakeup: supply ramp under PD, power-down current, wake-up and settling
 * wakeup.sp    power-down, wake-up time and settling of the whole IP
 * ==============================================================================
 
-.param t_release=300u t_hold=1 m_static=0
+* One transient holds three wake-ups, because the co-simulated sequencer
+* cannot be restarted by a reset. PD falls at 0.3, 5.3 and 10.3 ms, and the
+* static input moves to m = +0.9 and then -0.9 while PD is high.
+.param t_release=300u t_hold=1 t_again=5m m_static=0.9
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
-iin_p 0 inp dc {20n*(1+m_static)}
-iin_n 0 inn dc {20n*(1-m_static)}
+iin_p 0 inp pwl(0 20n 5.1m 20n 5.100005m {20n*(1+m_static)} 10.1m {20n*(1+m_static)}
++              10.100005m {20n*(1-m_static)})
+iin_n 0 inn pwl(0 20n 5.1m 20n 5.100005m {20n*(1-m_static)} 10.1m {20n*(1-m_static)}
++              10.100005m {20n*(1+m_static)})
 
 .control
 set num_threads=1
+tran 2u 15m 0 2u
+
+* A failed measure leaves the value below, which fails its row.
+let ipd = -1
+let iq = -1
+meas tran ipd avg i(vdda_src) from=150u to=290u
+
 set worst_error = 0
 set worst_ready = 0
-
-* static inputs at rest, near positive and near negative full scale
-foreach m_value 0 0.9 -0.9
-  alterparam m_static = $m_value
-  reset
-  tran 2u 5m 0 2u
-
-  * A failed measure leaves these values, each of which fails its row.
-  let ipd = -1
-  let iq = -1
+foreach wake 1 2 3
   let t_low = 0
   let t_ready = 1
   let outp_ready = 1
   let outn_ready = 1
   let outp_final = 0
   let outn_final = 0
+  let t_final = $wake*5m - 10u
 
-  meas tran ipd avg i(vdda_src) from=150u to=290u
-  meas tran t_low when v(pd)=0.9 fall=1
-  meas tran t_ready when v(ready)=0.9 rise=1
-  let t_late  = t_ready + 1m
-  let t_later = t_ready + 2m
-  meas tran iq avg i(vdda_src) from=$&t_late to=$&t_later
+  meas tran t_low when v(pd)=0.9 fall=$wake
+  meas tran t_ready when v(ready)=0.9 rise=$wake
   meas tran outp_ready find i(vsense_p) at=$&t_ready
   meas tran outn_ready find i(vsense_n) at=$&t_ready
-  meas tran outp_final find i(vsense_p) at=4.99m
-  meas tran outn_final find i(vsense_n) at=4.99m
+  meas tran outp_final find i(vsense_p) at=$&t_final
+  meas tran outn_final find i(vsense_n) at=$&t_final
+  if $wake = 1
+    let t_late  = t_ready + 1m
+    let t_later = t_ready + 2m
+    meas tran iq avg i(vdda_src) from=$&t_late to=$&t_later
+  end
 
   * error in percent of the full-scale signal current of one output (20 nA)
   let error = higher(abs(outp_ready - outp_final), abs(outn_ready - outn_final))/20n*100
   let ready_ms = (t_ready - t_low)*1e3
-  echo "m $m_value: ready $&ready_ms ms, error $&error %, outputs $&outp_final $&outn_final A"
+  echo "wake $wake: ready $&ready_ms ms, error $&error %, outputs $&outp_final $&outn_final A"
   if error > $worst_error
     set worst_error = "$&error"
   end
   if ready_ms > $worst_ready
     set worst_ready = "$&ready_ms"
   end
-  if $m_value = 0
-    let ipd_na = -ipd*1e9
-    let idd_ua = -iq*1e6
-    set ipd_value = "$&ipd_na"
-    set idd_value = "$&idd_ua"
-  end
 end
 
-echo "ipd_na = $ipd_value"
-echo "idd_ua = $idd_value"
+let ipd_na = -ipd*1e9
+let idd_ua = -iq*1e6
+echo "ipd_na = $&ipd_na"
+echo "idd_ua = $&idd_ua"
 echo "ready_ms = $worst_ready"
 echo "settle_error_pct = $worst_error"
 .endc

@@ -3,8 +3,10 @@
 * ==============================================================================
 
 * Each bench that includes this file drives inp and inn with its own current
-* sources and sets t_release (PD release) and t_hold (clock stop, placed in a
-* low half of the clock, or past the end of the run to keep it running).
+* sources and sets t_release (PD release), t_hold (clock stop, placed in a low
+* half of the clock, or past the end of the run to keep it running) and
+* t_again (PD raised again at t_again and 2*t_again, each time released
+* t_release later, or past the end of the run for a single wake-up).
 
 .param period=30.5176u
 
@@ -19,8 +21,12 @@ vddd_src vddd 0 pwl(0 0 50u {vddd})
 * Pins
 * ------------------------------------------------------------------------------
 
-vpd_src pd_src 0 pwl(0 0 50u {vddd} {t_release} {vddd} {t_release+5n} 0)
-rpd     pd_src pd 1k
+vpd_src   pd_first 0 pwl(0 0 50u {vddd} {t_release} {vddd} {t_release+5n} 0)
+vpd_again pd_src pd_first pwl(0 0 {t_again} 0 {t_again+5n} {vddd}
++         {t_again+t_release} {vddd} {t_again+t_release+5n} 0
++         {2*t_again} 0 {2*t_again+5n} {vddd}
++         {2*t_again+t_release} {vddd} {2*t_again+t_release+5n} 0)
+rpd       pd_src pd 1k
 
 vclk_free clk_free 0 pulse(0 {vddd} 0 5n 5n {period/2-5n} {period})
 bclk_src  clk_src  0 v = v(clk_free)*u({t_hold}-time)
