@@ -51,91 +51,91 @@ C {lab_pin.sym} 460 280 2 1 {name=l32 lab=xp}
 T {unit, weight I0 x B} 520 272 0 0 0.16 0.16 {}
 T {rail sits at the lift of a Y node, so V_DS matches the lift diode} 400 360 0 0 0.16 0.16 {}
 T {E- cross term} 1100 -60 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 40 0 0 {name=Mpdp W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 40 0 0 {name=Mpd1p W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 10 2 1 {name=l33 lab=vdda}
 C {lab_pin.sym} 1120 40 0 0 {name=l34 lab=dxp}
 C {lab_pin.sym} 1160 70 2 1 {name=l35 lab=dxp}
 C {lab_pin.sym} 1160 40 2 1 {name=l36 lab=vdda}
-T {2/20 pfet_01v8_lvt, low V_SG leaves room for the cascode} 1220 32 0 0 0.16 0.16 {}
+T {mirror input, two units} 1220 32 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 40 0 0 {name=Mpd2p W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 10 2 1 {name=l37 lab=vdda}
+C {lab_pin.sym} 1320 40 0 0 {name=l38 lab=dxp}
+C {lab_pin.sym} 1360 70 2 1 {name=l39 lab=dxp}
+C {lab_pin.sym} 1360 40 2 1 {name=l40 lab=vdda}
+T {} 1420 32 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 160 0 0 {name=Mpmp W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 130 2 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 1120 160 0 0 {name=l38 lab=dxp}
-C {lab_pin.sym} 1160 190 2 1 {name=l39 lab=nxp}
-C {lab_pin.sym} 1160 160 2 1 {name=l40 lab=vdda}
-T {copy of the E- current} 1220 152 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 300 0 0 {name=Mxcp W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 270 2 1 {name=l41 lab=dxp}
-C {lab_pin.sym} 1120 300 0 0 {name=l42 lab=casc}
-C {lab_pin.sym} 1160 330 2 1 {name=l43 lab=exp}
-C {lab_pin.sym} 1160 300 2 1 {name=l44 lab=exp}
-T {cascode, W=2 runs at the density of the casc lift} 1220 292 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 420 0 0 {name=Mxap W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 390 2 1 {name=l45 lab=exp}
-C {lab_pin.sym} 1120 420 0 0 {name=l46 lab=lxn}
-C {lab_pin.sym} 1160 450 2 1 {name=l47 lab=mxp}
-C {lab_pin.sym} 1160 420 2 1 {name=l48 lab=xp}
-T {upper unit of the series pair} 1220 412 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 540 0 0 {name=Mxbp W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 510 2 1 {name=l49 lab=mxp}
-C {lab_pin.sym} 1120 540 0 0 {name=l50 lab=lxn}
-C {lab_pin.sym} 1160 570 2 1 {name=l51 lab=xp}
-C {lab_pin.sym} 1160 540 2 1 {name=l52 lab=xp}
-T {series pair gives half a unit, W=2 does not} 1220 532 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 0 {name=Mndp W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 670 2 1 {name=l53 lab=nxp}
-C {lab_pin.sym} 1120 700 0 0 {name=l54 lab=nxp}
-C {lab_pin.sym} 1160 730 2 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1160 700 2 1 {name=l56 lab=vss}
-T {W=4 L=8, V_GS close to the node voltage} 1220 692 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=Mnm1p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 790 2 1 {name=l57 lab=xp}
-C {lab_pin.sym} 1120 820 0 0 {name=l58 lab=nxp}
-C {lab_pin.sym} 1160 850 2 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1160 820 2 1 {name=l60 lab=vss}
-T {first half of the 2x mirror} 1220 812 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 940 0 0 {name=Mnm2p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 910 2 1 {name=l61 lab=xp}
-C {lab_pin.sym} 1120 940 0 0 {name=l62 lab=nxp}
-C {lab_pin.sym} 1160 970 2 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1160 940 2 1 {name=l64 lab=vss}
-T {second half of the 2x mirror} 1220 932 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1160 130 2 1 {name=l41 lab=vdda}
+C {lab_pin.sym} 1120 160 0 0 {name=l42 lab=dxp}
+C {lab_pin.sym} 1160 190 2 1 {name=l43 lab=qxp}
+C {lab_pin.sym} 1160 160 2 1 {name=l44 lab=vdda}
+T {one unit, copies half the E- current} 1220 152 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 280 0 0 {name=Mpcp W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 250 2 1 {name=l45 lab=qxp}
+C {lab_pin.sym} 1120 280 0 0 {name=l46 lab=pcas}
+C {lab_pin.sym} 1160 310 2 1 {name=l47 lab=nxp}
+C {lab_pin.sym} 1160 280 2 1 {name=l48 lab=vdda}
+T {cascode, holds q at the V_SD of the input} 1220 272 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 420 0 0 {name=Mxcp W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 390 2 1 {name=l49 lab=dxp}
+C {lab_pin.sym} 1120 420 0 0 {name=l50 lab=casc}
+C {lab_pin.sym} 1160 450 2 1 {name=l51 lab=exp}
+C {lab_pin.sym} 1160 420 2 1 {name=l52 lab=exp}
+T {cascode, E- drain at the lift level} 1220 412 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 540 0 0 {name=Mxp W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 510 2 1 {name=l53 lab=exp}
+C {lab_pin.sym} 1120 540 0 0 {name=l54 lab=lxn}
+C {lab_pin.sym} 1160 570 2 1 {name=l55 lab=xp}
+C {lab_pin.sym} 1160 540 2 1 {name=l56 lab=xp}
+T {unit E- device, weight I0} 1220 532 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 0 {name=Mndp W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 670 2 1 {name=l57 lab=nxp}
+C {lab_pin.sym} 1120 700 0 0 {name=l58 lab=nxp}
+C {lab_pin.sym} 1160 730 2 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1160 700 2 1 {name=l60 lab=vss}
+T {W=4 L=20, V_GS close to the node voltage} 1220 692 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=Mnm1p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 790 2 1 {name=l61 lab=xp}
+C {lab_pin.sym} 1120 820 0 0 {name=l62 lab=nxp}
+C {lab_pin.sym} 1160 850 2 1 {name=l63 lab=vss}
+C {lab_pin.sym} 1160 820 2 1 {name=l64 lab=vss}
+T {three units pull 1.5 x the E- current} 1220 812 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 820 0 0 {name=Mnm2p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 790 2 1 {name=l65 lab=xp}
+C {lab_pin.sym} 1320 820 0 0 {name=l66 lab=nxp}
+C {lab_pin.sym} 1360 850 2 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1360 820 2 1 {name=l68 lab=vss}
+T {} 1420 812 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 820 0 0 {name=Mnm3p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 790 2 1 {name=l69 lab=xp}
+C {lab_pin.sym} 1520 820 0 0 {name=l70 lab=nxp}
+C {lab_pin.sym} 1560 850 2 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1560 820 2 1 {name=l72 lab=vss}
+T {} 1620 812 0 0 0.16 0.16 {}
 T {Self and damping sinks} 1900 -60 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 40 0 0 {name=Ms1p W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 10 2 1 {name=l65 lab=xp}
-C {lab_pin.sym} 1920 40 0 0 {name=l66 lab=nbias_trim}
-C {lab_pin.sym} 1960 70 2 1 {name=l67 lab=sxp}
-C {lab_pin.sym} 1960 40 2 1 {name=l68 lab=vss}
-T {self term I0/2, series pair of unit sinks} 2020 32 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 160 0 0 {name=Ms2p W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 130 2 1 {name=l69 lab=sxp}
-C {lab_pin.sym} 1920 160 0 0 {name=l70 lab=nbias_trim}
-C {lab_pin.sym} 1960 190 2 1 {name=l71 lab=vss}
-C {lab_pin.sym} 1960 160 2 1 {name=l72 lab=vss}
-T {lower unit of the pair} 2020 152 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 320 0 0 {name=Mdp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 290 2 1 {name=l73 lab=xp}
-C {lab_pin.sym} 1920 320 0 0 {name=l74 lab=damp}
-C {lab_pin.sym} 1960 350 2 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1960 320 2 1 {name=l76 lab=vss}
-T {damping, unit part (I0)} 2020 312 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 460 0 0 {name=Mdt1p W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 430 2 1 {name=l77 lab=xp}
-C {lab_pin.sym} 1920 460 0 0 {name=l78 lab=damp}
-C {lab_pin.sym} 1960 490 2 1 {name=l79 lab=txp}
-C {lab_pin.sym} 1960 460 2 1 {name=l80 lab=vss}
-T {damping, 0.414 I0 from a three-high stack} 2020 452 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 580 0 0 {name=Mdt2p W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 550 2 1 {name=l81 lab=txp}
-C {lab_pin.sym} 1920 580 0 0 {name=l82 lab=damp}
-C {lab_pin.sym} 1960 610 2 1 {name=l83 lab=uxp}
-C {lab_pin.sym} 1960 580 2 1 {name=l84 lab=vss}
-T {middle unit of the stack} 2020 572 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 700 0 0 {name=Mdt3p W=1 L=11.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 670 2 1 {name=l85 lab=uxp}
-C {lab_pin.sym} 1920 700 0 0 {name=l86 lab=damp}
-C {lab_pin.sym} 1960 730 2 1 {name=l87 lab=vss}
-C {lab_pin.sym} 1960 700 2 1 {name=l88 lab=vss}
-T {L=11.3 sets the stack to 0.414 (L above 20 has no bin)} 2020 692 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 40 0 0 {name=Msp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 10 2 1 {name=l73 lab=xp}
+C {lab_pin.sym} 1920 40 0 0 {name=l74 lab=half}
+C {lab_pin.sym} 1960 70 2 1 {name=l75 lab=vss}
+C {lab_pin.sym} 1960 40 2 1 {name=l76 lab=vss}
+T {self term I0/2, one unit on the half line} 2020 32 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 200 0 0 {name=Mdp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 170 2 1 {name=l77 lab=xp}
+C {lab_pin.sym} 1920 200 0 0 {name=l78 lab=damp}
+C {lab_pin.sym} 1960 230 2 1 {name=l79 lab=vss}
+C {lab_pin.sym} 1960 200 2 1 {name=l80 lab=vss}
+T {damping, unit part (I0)} 2020 192 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 340 0 0 {name=Mdep W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 310 2 1 {name=l81 lab=xp}
+C {lab_pin.sym} 1920 340 0 0 {name=l82 lab=damp}
+C {lab_pin.sym} 1960 370 2 1 {name=l83 lab=txp}
+C {lab_pin.sym} 1960 340 2 1 {name=l84 lab=txp}
+T {switches the partial unit with damp} 2020 332 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 460 0 0 {name=Mdhp W=0.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 430 2 1 {name=l85 lab=txp}
+C {lab_pin.sym} 1920 460 0 0 {name=l86 lab=half}
+C {lab_pin.sym} 1960 490 2 1 {name=l87 lab=vss}
+C {lab_pin.sym} 1960 460 2 1 {name=l88 lab=vss}
+T {W=0.8 on the half line gives 0.414 I0} 2020 452 0 0 0.16 0.16 {}
 T {Lift} 2700 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2740 40 0 0 {name=Mlsp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 10 2 1 {name=l89 lab=vdda}
@@ -189,91 +189,91 @@ C {lab_pin.sym} 460 1780 2 1 {name=l118 lab=xn}
 T {unit, weight I0 x B} 520 1772 0 0 0.16 0.16 {}
 T {rail sits at the lift of a Y node, so V_DS matches the lift diode} 400 1860 0 0 0.16 0.16 {}
 T {E- cross term} 1100 1440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1540 0 0 {name=Mpdn W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1540 0 0 {name=Mpd1n W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1510 2 1 {name=l119 lab=vdda}
 C {lab_pin.sym} 1120 1540 0 0 {name=l120 lab=dxn}
 C {lab_pin.sym} 1160 1570 2 1 {name=l121 lab=dxn}
 C {lab_pin.sym} 1160 1540 2 1 {name=l122 lab=vdda}
-T {2/20 pfet_01v8_lvt, low V_SG leaves room for the cascode} 1220 1532 0 0 0.16 0.16 {}
+T {mirror input, two units} 1220 1532 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 1540 0 0 {name=Mpd2n W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 1510 2 1 {name=l123 lab=vdda}
+C {lab_pin.sym} 1320 1540 0 0 {name=l124 lab=dxn}
+C {lab_pin.sym} 1360 1570 2 1 {name=l125 lab=dxn}
+C {lab_pin.sym} 1360 1540 2 1 {name=l126 lab=vdda}
+T {} 1420 1532 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1660 0 0 {name=Mpmn W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1160 1630 2 1 {name=l123 lab=vdda}
-C {lab_pin.sym} 1120 1660 0 0 {name=l124 lab=dxn}
-C {lab_pin.sym} 1160 1690 2 1 {name=l125 lab=nxn}
-C {lab_pin.sym} 1160 1660 2 1 {name=l126 lab=vdda}
-T {copy of the E- current} 1220 1652 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1800 0 0 {name=Mxcn W=2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1770 2 1 {name=l127 lab=dxn}
-C {lab_pin.sym} 1120 1800 0 0 {name=l128 lab=casc}
-C {lab_pin.sym} 1160 1830 2 1 {name=l129 lab=exn}
-C {lab_pin.sym} 1160 1800 2 1 {name=l130 lab=exn}
-T {cascode, W=2 runs at the density of the casc lift} 1220 1792 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 1920 0 0 {name=Mxan W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 1890 2 1 {name=l131 lab=exn}
-C {lab_pin.sym} 1120 1920 0 0 {name=l132 lab=lxp}
-C {lab_pin.sym} 1160 1950 2 1 {name=l133 lab=mxn}
-C {lab_pin.sym} 1160 1920 2 1 {name=l134 lab=xn}
-T {upper unit of the series pair} 1220 1912 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2040 0 0 {name=Mxbn W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 2010 2 1 {name=l135 lab=mxn}
-C {lab_pin.sym} 1120 2040 0 0 {name=l136 lab=lxp}
-C {lab_pin.sym} 1160 2070 2 1 {name=l137 lab=xn}
-C {lab_pin.sym} 1160 2040 2 1 {name=l138 lab=xn}
-T {series pair gives half a unit, W=2 does not} 1220 2032 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2200 0 0 {name=Mndn W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 2170 2 1 {name=l139 lab=nxn}
-C {lab_pin.sym} 1120 2200 0 0 {name=l140 lab=nxn}
-C {lab_pin.sym} 1160 2230 2 1 {name=l141 lab=vss}
-C {lab_pin.sym} 1160 2200 2 1 {name=l142 lab=vss}
-T {W=4 L=8, V_GS close to the node voltage} 1220 2192 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2320 0 0 {name=Mnm1n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 2290 2 1 {name=l143 lab=xn}
-C {lab_pin.sym} 1120 2320 0 0 {name=l144 lab=nxn}
-C {lab_pin.sym} 1160 2350 2 1 {name=l145 lab=vss}
-C {lab_pin.sym} 1160 2320 2 1 {name=l146 lab=vss}
-T {first half of the 2x mirror} 1220 2312 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2440 0 0 {name=Mnm2n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1160 2410 2 1 {name=l147 lab=xn}
-C {lab_pin.sym} 1120 2440 0 0 {name=l148 lab=nxn}
-C {lab_pin.sym} 1160 2470 2 1 {name=l149 lab=vss}
-C {lab_pin.sym} 1160 2440 2 1 {name=l150 lab=vss}
-T {second half of the 2x mirror} 1220 2432 0 0 0.16 0.16 {}
+C {lab_pin.sym} 1160 1630 2 1 {name=l127 lab=vdda}
+C {lab_pin.sym} 1120 1660 0 0 {name=l128 lab=dxn}
+C {lab_pin.sym} 1160 1690 2 1 {name=l129 lab=qxn}
+C {lab_pin.sym} 1160 1660 2 1 {name=l130 lab=vdda}
+T {one unit, copies half the E- current} 1220 1652 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1780 0 0 {name=Mpcn W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 1750 2 1 {name=l131 lab=qxn}
+C {lab_pin.sym} 1120 1780 0 0 {name=l132 lab=pcas}
+C {lab_pin.sym} 1160 1810 2 1 {name=l133 lab=nxn}
+C {lab_pin.sym} 1160 1780 2 1 {name=l134 lab=vdda}
+T {cascode, holds q at the V_SD of the input} 1220 1772 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1920 0 0 {name=Mxcn W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1890 2 1 {name=l135 lab=dxn}
+C {lab_pin.sym} 1120 1920 0 0 {name=l136 lab=casc}
+C {lab_pin.sym} 1160 1950 2 1 {name=l137 lab=exn}
+C {lab_pin.sym} 1160 1920 2 1 {name=l138 lab=exn}
+T {cascode, E- drain at the lift level} 1220 1912 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2040 0 0 {name=Mxn W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 2010 2 1 {name=l139 lab=exn}
+C {lab_pin.sym} 1120 2040 0 0 {name=l140 lab=lxp}
+C {lab_pin.sym} 1160 2070 2 1 {name=l141 lab=xn}
+C {lab_pin.sym} 1160 2040 2 1 {name=l142 lab=xn}
+T {unit E- device, weight I0} 1220 2032 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2200 0 0 {name=Mndn W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 2170 2 1 {name=l143 lab=nxn}
+C {lab_pin.sym} 1120 2200 0 0 {name=l144 lab=nxn}
+C {lab_pin.sym} 1160 2230 2 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1160 2200 2 1 {name=l146 lab=vss}
+T {W=4 L=20, V_GS close to the node voltage} 1220 2192 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2320 0 0 {name=Mnm1n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 2290 2 1 {name=l147 lab=xn}
+C {lab_pin.sym} 1120 2320 0 0 {name=l148 lab=nxn}
+C {lab_pin.sym} 1160 2350 2 1 {name=l149 lab=vss}
+C {lab_pin.sym} 1160 2320 2 1 {name=l150 lab=vss}
+T {three units pull 1.5 x the E- current} 1220 2312 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2320 0 0 {name=Mnm2n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1360 2290 2 1 {name=l151 lab=xn}
+C {lab_pin.sym} 1320 2320 0 0 {name=l152 lab=nxn}
+C {lab_pin.sym} 1360 2350 2 1 {name=l153 lab=vss}
+C {lab_pin.sym} 1360 2320 2 1 {name=l154 lab=vss}
+T {} 1420 2312 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 2320 0 0 {name=Mnm3n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1560 2290 2 1 {name=l155 lab=xn}
+C {lab_pin.sym} 1520 2320 0 0 {name=l156 lab=nxn}
+C {lab_pin.sym} 1560 2350 2 1 {name=l157 lab=vss}
+C {lab_pin.sym} 1560 2320 2 1 {name=l158 lab=vss}
+T {} 1620 2312 0 0 0.16 0.16 {}
 T {Self and damping sinks} 1900 1440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1540 0 0 {name=Ms1n W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 1510 2 1 {name=l151 lab=xn}
-C {lab_pin.sym} 1920 1540 0 0 {name=l152 lab=nbias_trim}
-C {lab_pin.sym} 1960 1570 2 1 {name=l153 lab=sxn}
-C {lab_pin.sym} 1960 1540 2 1 {name=l154 lab=vss}
-T {self term I0/2, series pair of unit sinks} 2020 1532 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1660 0 0 {name=Ms2n W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 1630 2 1 {name=l155 lab=sxn}
-C {lab_pin.sym} 1920 1660 0 0 {name=l156 lab=nbias_trim}
-C {lab_pin.sym} 1960 1690 2 1 {name=l157 lab=vss}
-C {lab_pin.sym} 1960 1660 2 1 {name=l158 lab=vss}
-T {lower unit of the pair} 2020 1652 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1820 0 0 {name=Mdn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 1790 2 1 {name=l159 lab=xn}
-C {lab_pin.sym} 1920 1820 0 0 {name=l160 lab=damp}
-C {lab_pin.sym} 1960 1850 2 1 {name=l161 lab=vss}
-C {lab_pin.sym} 1960 1820 2 1 {name=l162 lab=vss}
-T {damping, unit part (I0)} 2020 1812 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 1960 0 0 {name=Mdt1n W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 1930 2 1 {name=l163 lab=xn}
-C {lab_pin.sym} 1920 1960 0 0 {name=l164 lab=damp}
-C {lab_pin.sym} 1960 1990 2 1 {name=l165 lab=txn}
-C {lab_pin.sym} 1960 1960 2 1 {name=l166 lab=vss}
-T {damping, 0.414 I0 from a three-high stack} 2020 1952 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 2080 0 0 {name=Mdt2n W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 2050 2 1 {name=l167 lab=txn}
-C {lab_pin.sym} 1920 2080 0 0 {name=l168 lab=damp}
-C {lab_pin.sym} 1960 2110 2 1 {name=l169 lab=uxn}
-C {lab_pin.sym} 1960 2080 2 1 {name=l170 lab=vss}
-T {middle unit of the stack} 2020 2072 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1940 2200 0 0 {name=Mdt3n W=1 L=11.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1960 2170 2 1 {name=l171 lab=uxn}
-C {lab_pin.sym} 1920 2200 0 0 {name=l172 lab=damp}
-C {lab_pin.sym} 1960 2230 2 1 {name=l173 lab=vss}
-C {lab_pin.sym} 1960 2200 2 1 {name=l174 lab=vss}
-T {L=11.3 sets the stack to 0.414 (L above 20 has no bin)} 2020 2192 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1540 0 0 {name=Msn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1510 2 1 {name=l159 lab=xn}
+C {lab_pin.sym} 1920 1540 0 0 {name=l160 lab=half}
+C {lab_pin.sym} 1960 1570 2 1 {name=l161 lab=vss}
+C {lab_pin.sym} 1960 1540 2 1 {name=l162 lab=vss}
+T {self term I0/2, one unit on the half line} 2020 1532 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1700 0 0 {name=Mdn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1670 2 1 {name=l163 lab=xn}
+C {lab_pin.sym} 1920 1700 0 0 {name=l164 lab=damp}
+C {lab_pin.sym} 1960 1730 2 1 {name=l165 lab=vss}
+C {lab_pin.sym} 1960 1700 2 1 {name=l166 lab=vss}
+T {damping, unit part (I0)} 2020 1692 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1840 0 0 {name=Mden W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1810 2 1 {name=l167 lab=xn}
+C {lab_pin.sym} 1920 1840 0 0 {name=l168 lab=damp}
+C {lab_pin.sym} 1960 1870 2 1 {name=l169 lab=txn}
+C {lab_pin.sym} 1960 1840 2 1 {name=l170 lab=txn}
+T {switches the partial unit with damp} 2020 1832 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1940 1960 0 0 {name=Mdhn W=0.8 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1930 2 1 {name=l171 lab=txn}
+C {lab_pin.sym} 1920 1960 0 0 {name=l172 lab=half}
+C {lab_pin.sym} 1960 1990 2 1 {name=l173 lab=vss}
+C {lab_pin.sym} 1960 1960 2 1 {name=l174 lab=vss}
+T {W=0.8 on the half line gives 0.414 I0} 2020 1952 0 0 0.16 0.16 {}
 T {Lift} 2700 1440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2740 1540 0 0 {name=Mlsn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 1510 2 1 {name=l175 lab=vdda}
@@ -300,25 +300,81 @@ C {lab_pin.sym} 2720 2080 0 0 {name=l188 lab=pre}
 C {lab_pin.sym} 2760 2110 2 1 {name=l189 lab=vpre}
 C {lab_pin.sym} 2760 2080 2 1 {name=l190 lab=vss}
 T {long and narrow for low charge injection} 2820 2072 0 0 0.16 0.16 {}
+T {Half line, I0/2 per unit} 0 2940 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 40 3040 0 0 {name=Mhs W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 3010 2 1 {name=l191 lab=vdda}
+C {lab_pin.sym} 20 3040 0 0 {name=l192 lab=pbias_trim}
+C {lab_pin.sym} 60 3070 2 1 {name=l193 lab=half}
+C {lab_pin.sym} 60 3040 2 1 {name=l194 lab=vdda}
+T {unit source, I0} 120 3032 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 40 3180 0 0 {name=Mh1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 3150 2 1 {name=l195 lab=half}
+C {lab_pin.sym} 20 3180 0 0 {name=l196 lab=half}
+C {lab_pin.sym} 60 3210 2 1 {name=l197 lab=vss}
+C {lab_pin.sym} 60 3180 2 1 {name=l198 lab=vss}
+T {two unit diodes share I0} 120 3172 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 3180 0 0 {name=Mh2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 3150 2 1 {name=l199 lab=half}
+C {lab_pin.sym} 220 3180 0 0 {name=l200 lab=half}
+C {lab_pin.sym} 260 3210 2 1 {name=l201 lab=vss}
+C {lab_pin.sym} 260 3180 2 1 {name=l202 lab=vss}
+T {} 320 3172 0 0 0.16 0.16 {}
+T {PMOS cascode bias} 1100 2940 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 3040 0 0 {name=Mb1a W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 3010 2 1 {name=l203 lab=vdda}
+C {lab_pin.sym} 1120 3040 0 0 {name=l204 lab=pmid}
+C {lab_pin.sym} 1160 3070 2 1 {name=l205 lab=pmid}
+C {lab_pin.sym} 1160 3040 2 1 {name=l206 lab=vdda}
+T {two units at the density of the mirror} 1220 3032 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 3160 0 0 {name=Mb1b W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 3130 2 1 {name=l207 lab=pmid}
+C {lab_pin.sym} 1120 3160 0 0 {name=l208 lab=pcas}
+C {lab_pin.sym} 1160 3190 2 1 {name=l209 lab=pcas}
+C {lab_pin.sym} 1160 3160 2 1 {name=l210 lab=vdda}
+T {second V_SG sets pcas} 1220 3152 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3040 0 0 {name=Mb2a W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 3010 2 1 {name=l211 lab=vdda}
+C {lab_pin.sym} 1320 3040 0 0 {name=l212 lab=pmid}
+C {lab_pin.sym} 1360 3070 2 1 {name=l213 lab=pmid}
+C {lab_pin.sym} 1360 3040 2 1 {name=l214 lab=vdda}
+T {} 1420 3032 0 0 0.16 0.16 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3160 0 0 {name=Mb2b W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1360 3130 2 1 {name=l215 lab=pmid}
+C {lab_pin.sym} 1320 3160 0 0 {name=l216 lab=pcas}
+C {lab_pin.sym} 1360 3190 2 1 {name=l217 lab=pcas}
+C {lab_pin.sym} 1360 3160 2 1 {name=l218 lab=vdda}
+T {} 1420 3152 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 3300 0 0 {name=Mbk W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 3270 2 1 {name=l219 lab=pcas}
+C {lab_pin.sym} 1120 3300 0 0 {name=l220 lab=nbias_trim}
+C {lab_pin.sym} 1160 3330 2 1 {name=l221 lab=vss}
+C {lab_pin.sym} 1160 3300 2 1 {name=l222 lab=vss}
+T {unit sink, I0} 1220 3292 0 0 0.16 0.16 {}
 T {Wire loads} 3400 -60 0 0 0.35 0.35 {}
 C {capa.sym} 3460 40 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3460 10 0 0 {name=l191 lab=lxp}
-C {lab_pin.sym} 3460 70 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 3460 10 0 0 {name=l223 lab=lxp}
+C {lab_pin.sym} 3460 70 0 0 {name=l224 lab=vss}
 C {capa.sym} 3620 40 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3620 10 0 0 {name=l193 lab=lxn}
-C {lab_pin.sym} 3620 70 0 0 {name=l194 lab=vss}
+C {lab_pin.sym} 3620 10 0 0 {name=l225 lab=lxn}
+C {lab_pin.sym} 3620 70 0 0 {name=l226 lab=vss}
 C {capa.sym} 3780 40 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3780 10 0 0 {name=l195 lab=rail}
-C {lab_pin.sym} 3780 70 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 3780 10 0 0 {name=l227 lab=rail}
+C {lab_pin.sym} 3780 70 0 0 {name=l228 lab=vss}
 C {capa.sym} 3940 40 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3940 10 0 0 {name=l197 lab=casc}
-C {lab_pin.sym} 3940 70 0 0 {name=l198 lab=vss}
-C {capa.sym} 4100 40 0 0 {name=Cw5 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4100 10 0 0 {name=l199 lab=pbias_trim}
-C {lab_pin.sym} 4100 70 0 0 {name=l200 lab=vss}
-C {capa.sym} 4260 40 0 0 {name=Cw6 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4260 10 0 0 {name=l201 lab=nbias_trim}
-C {lab_pin.sym} 4260 70 0 0 {name=l202 lab=vss}
-C {capa.sym} 4420 40 0 0 {name=Cw7 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4420 10 0 0 {name=l203 lab=vpre}
-C {lab_pin.sym} 4420 70 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 3940 10 0 0 {name=l229 lab=casc}
+C {lab_pin.sym} 3940 70 0 0 {name=l230 lab=vss}
+C {capa.sym} 4100 40 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4100 10 0 0 {name=l231 lab=half}
+C {lab_pin.sym} 4100 70 0 0 {name=l232 lab=vss}
+C {capa.sym} 4260 40 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4260 10 0 0 {name=l233 lab=pcas}
+C {lab_pin.sym} 4260 70 0 0 {name=l234 lab=vss}
+C {capa.sym} 4420 40 0 0 {name=Cw7 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4420 10 0 0 {name=l235 lab=pbias_trim}
+C {lab_pin.sym} 4420 70 0 0 {name=l236 lab=vss}
+C {capa.sym} 4580 40 0 0 {name=Cw8 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4580 10 0 0 {name=l237 lab=nbias_trim}
+C {lab_pin.sym} 4580 70 0 0 {name=l238 lab=vss}
+C {capa.sym} 4740 40 0 0 {name=Cw9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 4740 10 0 0 {name=l239 lab=vpre}
+C {lab_pin.sym} 4740 70 0 0 {name=l240 lab=vss}
