@@ -98,8 +98,72 @@ A second reading of the plan found the two cases below. Both held for the plan.
      - Precharge sets both A nodes and both Y nodes equal, so a static
        differential input must settle from zero within the 32 settle cycles.
        At 0.77 kHz the Butterworth step leaves about 4% of the step at READY.
-     - The sequencer raises a fast line for the first 20 settle cycles, which
+     - The sequencer raises a fast line for the first 16 of 38 settle cycles, which
        doubles every trimmed weight current and so doubles the cutoff without
        moving the quiescent states. The wakeup bench runs static inputs at
        m = 0, +0.9 and -0.9.
      - wakeup_error at every corner
+
+3. Review of the changes to the plan
+------------------------------------
+
+The changes made during design (the 13 nA fixed unit and 26 nA signal level,
+the fast line that doubles the trimmed currents during settling, the E+ drain
+rail with its cascode line, the doubled OTA tail and the sense replica
+cascodes) were given, with the specification alone, to a reviewer who had no
+part in them. The review was done by reading and arithmetic only. Its findings
+are below. Several of them had already been met by the block design, which the
+reviewer did not see.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - medium
+     - At the slow corner an E- sense diode of standard-threshold PMOS sits
+       below the drain rail, so the E- cascode falls into triode and the E-
+       weights read 2 to 8% low.
+     - The E- mirror uses pfet_01v8_lvt (V_SG 0.54 to 0.60 V at the slow
+       corner), which keeps the cascode in saturation.
+     - cutoff and thd at the slow corner
+   * - C2
+     - medium
+     - A standard-threshold PMOS input pair of the OTA has no headroom at
+       1.62 V and 0 C with the doubled tail.
+     - The pair is four parallel pfet W=4 L=4 a side. The tail keeps 0.17 V
+       at the slow corner, which is small but in saturation.
+     - cmfb_phase_margin and cmrr at the slow corner
+   * - C3
+     - low
+     - In fast mode at the slow corner the PMOS source that feeds the casc
+       stack keeps only 0 to 40 mV above saturation, so casc and the rail can
+       sag while the filter settles.
+     - None yet. The wake-up error at the slow corner shows the effect if it
+       is there.
+     - wakeup_error at the slow corner
+   * - C4
+     - low
+     - At the slow corner U is 21 nA against a 20 nA input swing, so a static
+       full-scale input drives Y down to about 0.2 nA.
+     - None beyond the 26 nA level. A full-scale tone must not clip.
+     - full_scale_thd (own row, THD at m = 1)
+   * - C5
+     - low
+     - When fast falls, a skew between the trimmed source and sink lines puts
+       a net charge on every state node (about 1.8% of Y for each microsecond
+       at the slow corner).
+     - The trimmed lines settle to 0.5% in 50 to 100 us. The wake-up bench checks
+       static inputs at m = 0 and +/-0.9 on each output at every corner.
+     - wakeup_error
+   * - C6
+     - low
+     - The supply-current row has no stated window, and precharge adds about
+       0.6 uA for 244 us.
+     - The row is read from 1 to 2 ms after READY, with the clock running.
+     - supply_current

@@ -62,7 +62,6 @@ C {lab_pin.sym} 1360 10 2 1 {name=l37 lab=vdda}
 C {lab_pin.sym} 1320 40 0 0 {name=l38 lab=dxp}
 C {lab_pin.sym} 1360 70 2 1 {name=l39 lab=dxp}
 C {lab_pin.sym} 1360 40 2 1 {name=l40 lab=vdda}
-T {} 1420 32 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 160 0 0 {name=Mpmp W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 130 2 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 1120 160 0 0 {name=l42 lab=dxp}
@@ -87,30 +86,28 @@ C {lab_pin.sym} 1120 540 0 0 {name=l54 lab=lxn}
 C {lab_pin.sym} 1160 570 2 1 {name=l55 lab=xp}
 C {lab_pin.sym} 1160 540 2 1 {name=l56 lab=xp}
 T {unit E- device, weight I0} 1220 532 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 0 {name=Mndp W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 700 0 0 {name=Mndp W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 670 2 1 {name=l57 lab=nxp}
 C {lab_pin.sym} 1120 700 0 0 {name=l58 lab=nxp}
 C {lab_pin.sym} 1160 730 2 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1160 700 2 1 {name=l60 lab=vss}
-T {W=4 L=20, V_GS close to the node voltage} 1220 692 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=Mnm1p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=4, V_GS close to the node voltage} 1220 692 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 820 0 0 {name=Mnm1p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 790 2 1 {name=l61 lab=xp}
 C {lab_pin.sym} 1120 820 0 0 {name=l62 lab=nxp}
 C {lab_pin.sym} 1160 850 2 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1160 820 2 1 {name=l64 lab=vss}
 T {three units pull 1.5 x the E- current} 1220 812 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 820 0 0 {name=Mnm2p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 820 0 0 {name=Mnm2p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 790 2 1 {name=l65 lab=xp}
 C {lab_pin.sym} 1320 820 0 0 {name=l66 lab=nxp}
 C {lab_pin.sym} 1360 850 2 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1360 820 2 1 {name=l68 lab=vss}
-T {} 1420 812 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 820 0 0 {name=Mnm3p W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 820 0 0 {name=Mnm3p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 790 2 1 {name=l69 lab=xp}
 C {lab_pin.sym} 1520 820 0 0 {name=l70 lab=nxp}
 C {lab_pin.sym} 1560 850 2 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1560 820 2 1 {name=l72 lab=vss}
-T {} 1620 812 0 0 0.16 0.16 {}
 T {Self and damping sinks} 1900 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 40 0 0 {name=Msp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 10 2 1 {name=l73 lab=xp}
@@ -135,7 +132,7 @@ C {lab_pin.sym} 1960 430 2 1 {name=l85 lab=txp}
 C {lab_pin.sym} 1920 460 0 0 {name=l86 lab=half}
 C {lab_pin.sym} 1960 490 2 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1960 460 2 1 {name=l88 lab=vss}
-T {W=0.8 on the half line gives 0.414 I0} 2020 452 0 0 0.16 0.16 {}
+T {W=0.8 on the half line, 0.40 I0 at tt (target 0.414)} 2020 452 0 0 0.16 0.16 {}
 T {Lift} 2700 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2740 40 0 0 {name=Mlsp W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 10 2 1 {name=l89 lab=vdda}
@@ -200,7 +197,6 @@ C {lab_pin.sym} 1360 1510 2 1 {name=l123 lab=vdda}
 C {lab_pin.sym} 1320 1540 0 0 {name=l124 lab=dxn}
 C {lab_pin.sym} 1360 1570 2 1 {name=l125 lab=dxn}
 C {lab_pin.sym} 1360 1540 2 1 {name=l126 lab=vdda}
-T {} 1420 1532 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 1660 0 0 {name=Mpmn W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 1630 2 1 {name=l127 lab=vdda}
 C {lab_pin.sym} 1120 1660 0 0 {name=l128 lab=dxn}
@@ -225,30 +221,28 @@ C {lab_pin.sym} 1120 2040 0 0 {name=l140 lab=lxp}
 C {lab_pin.sym} 1160 2070 2 1 {name=l141 lab=xn}
 C {lab_pin.sym} 1160 2040 2 1 {name=l142 lab=xn}
 T {unit E- device, weight I0} 1220 2032 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2200 0 0 {name=Mndn W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2200 0 0 {name=Mndn W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2170 2 1 {name=l143 lab=nxn}
 C {lab_pin.sym} 1120 2200 0 0 {name=l144 lab=nxn}
 C {lab_pin.sym} 1160 2230 2 1 {name=l145 lab=vss}
 C {lab_pin.sym} 1160 2200 2 1 {name=l146 lab=vss}
-T {W=4 L=20, V_GS close to the node voltage} 1220 2192 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 2320 0 0 {name=Mnm1n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2 L=4, V_GS close to the node voltage} 1220 2192 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 2320 0 0 {name=Mnm1n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 2290 2 1 {name=l147 lab=xn}
 C {lab_pin.sym} 1120 2320 0 0 {name=l148 lab=nxn}
 C {lab_pin.sym} 1160 2350 2 1 {name=l149 lab=vss}
 C {lab_pin.sym} 1160 2320 2 1 {name=l150 lab=vss}
 T {three units pull 1.5 x the E- current} 1220 2312 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1340 2320 0 0 {name=Mnm2n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1340 2320 0 0 {name=Mnm2n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1360 2290 2 1 {name=l151 lab=xn}
 C {lab_pin.sym} 1320 2320 0 0 {name=l152 lab=nxn}
 C {lab_pin.sym} 1360 2350 2 1 {name=l153 lab=vss}
 C {lab_pin.sym} 1360 2320 2 1 {name=l154 lab=vss}
-T {} 1420 2312 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 2320 0 0 {name=Mnm3n W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 2320 0 0 {name=Mnm3n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 2290 2 1 {name=l155 lab=xn}
 C {lab_pin.sym} 1520 2320 0 0 {name=l156 lab=nxn}
 C {lab_pin.sym} 1560 2350 2 1 {name=l157 lab=vss}
 C {lab_pin.sym} 1560 2320 2 1 {name=l158 lab=vss}
-T {} 1620 2312 0 0 0.16 0.16 {}
 T {Self and damping sinks} 1900 1440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 1540 0 0 {name=Msn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1960 1510 2 1 {name=l159 lab=xn}
@@ -273,7 +267,7 @@ C {lab_pin.sym} 1960 1930 2 1 {name=l171 lab=txn}
 C {lab_pin.sym} 1920 1960 0 0 {name=l172 lab=half}
 C {lab_pin.sym} 1960 1990 2 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1960 1960 2 1 {name=l174 lab=vss}
-T {W=0.8 on the half line gives 0.414 I0} 2020 1952 0 0 0.16 0.16 {}
+T {W=0.8 on the half line, 0.40 I0 at tt (target 0.414)} 2020 1952 0 0 0.16 0.16 {}
 T {Lift} 2700 1440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2740 1540 0 0 {name=Mlsn W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 1510 2 1 {name=l175 lab=vdda}
@@ -318,7 +312,6 @@ C {lab_pin.sym} 260 3150 2 1 {name=l199 lab=half}
 C {lab_pin.sym} 220 3180 0 0 {name=l200 lab=half}
 C {lab_pin.sym} 260 3210 2 1 {name=l201 lab=vss}
 C {lab_pin.sym} 260 3180 2 1 {name=l202 lab=vss}
-T {} 320 3172 0 0 0.16 0.16 {}
 T {PMOS cascode bias} 1100 2940 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 3040 0 0 {name=Mb1a W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1160 3010 2 1 {name=l203 lab=vdda}
@@ -337,13 +330,11 @@ C {lab_pin.sym} 1360 3010 2 1 {name=l211 lab=vdda}
 C {lab_pin.sym} 1320 3040 0 0 {name=l212 lab=pmid}
 C {lab_pin.sym} 1360 3070 2 1 {name=l213 lab=pmid}
 C {lab_pin.sym} 1360 3040 2 1 {name=l214 lab=vdda}
-T {} 1420 3032 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3160 0 0 {name=Mb2b W=2 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 3130 2 1 {name=l215 lab=pmid}
 C {lab_pin.sym} 1320 3160 0 0 {name=l216 lab=pcas}
 C {lab_pin.sym} 1360 3190 2 1 {name=l217 lab=pcas}
 C {lab_pin.sym} 1360 3160 2 1 {name=l218 lab=vdda}
-T {} 1420 3152 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 3300 0 0 {name=Mbk W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1160 3270 2 1 {name=l219 lab=pcas}
 C {lab_pin.sym} 1120 3300 0 0 {name=l220 lab=nbias_trim}
