@@ -3,7 +3,8 @@ function: passband gain and stopband rejection of the whole IP
 * function.sp    200 Hz and 6 kHz tones through the whole IP after wake-up
 * ==============================================================================
 
-.param t_release=300u t_hold={66.75*period} t_again=1 t_tone=3m m_tone=0.25
+* The clock stops in a low half after READY, 72.75 periods from the start.
+.param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.5m m_tone=0.25
 .csparam m_tone=m_tone
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice

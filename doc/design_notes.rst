@@ -56,6 +56,35 @@ was designed, with ideal bias stand-ins around the block.
    An nfet W=0.42 L=20 cascode stopped the ss simulation with a model error
    (negative Pclm), so the expander cascodes are W=1 L=20.
 
+1.7 Common-mode weights
+   With the drain rail in place the quiescent states still sat 17% low (A
+   42 nA for 52, Y 22 nA for 26, outputs 22.5 nA at tt, response bench and
+   scratch operating points). In integrator 1 the self term and the net E-
+   term added to 1.10 I0 instead of I0: the E- series pair read 0.529 of a
+   unit, the E- mirror chain gained 2.10 because its PMOS output saw 1.4 V
+   against 0.57 V on its diode, and the sink pair read 0.525. The precharge
+   replica then set the states 8 to 9 mV above where they settled. The E- cell
+   is now one unit device whose current is scaled by 1.5 (a 2:1 PMOS mirror
+   with a cascode held at the diode's V_SD, then an NMOS 1:3 mirror), and the
+   half weights come from a half line (a unit source into two unit diodes). The
+   states now rest within 2% of A = 2U and Y = U at tt and the precharge lands
+   within 0.5 mV at every corner.
+
+1.8 Leak of integrator 1
+   With exact weights the DC gain moved from -0.10 dB to -0.83 dB at tt (-1.10
+   dB at the fast corner, response bench), from a differential leak of about
+   0.08 I0 in integrator 1. The likely cause is that the E+ devices (V_GS near
+   0.40 V) and the state devices (near 0.46 V) do not follow the same
+   exponent, which gives the E- cross cell a small-signal weight unlike the
+   self sink's. The old cut hid this behind its own common-mode weight error.
+   The leak is not corrected yet. A weight offset of about +0.06 I0 on the E-
+   cell cancels it in a scratch run (+0.22 dB, Q 0.74), at the cost of a 4%
+   lower A state.
+
+1.9 Slow E- mirror
+   An NMOS 1:3 mirror at L = 20 put a pole near 8 kHz on the state node and
+   lowered f0 to 883 Hz. The mirror is W=2 L=4.
+
 2. Bias
 -------
 
@@ -78,6 +107,22 @@ was designed, with ideal bias stand-ins around the block.
    settling time from noise around zero when the reference did not start. The
    bench now requires iref to cross 5 nA first, so a reference that never starts
    gives no figure.
+
+2.5 Bias line settling
+   The first mirror used one unit diode for each line. Its lines took 140 to
+   250 us to settle at tt and 500 to 700 us at the slow corner after en rose,
+   and as long again each time fast switched, so the weights drifted in the
+   last settling cycles before READY. A PMOS unit at 10 nA is in moderate
+   inversion (IC about 2), so its gm is half the weak-inversion value. Each
+   trimmed line is now four unit diodes at four times the unit current, the
+   DAC units are cascoded to one drain voltage, and the kickers are low-VT.
+   The trimmed lines settle to 0.5% in 50 to 100 us at every corner and I_T is
+   within 0.1% of its code at tt. The mirror now draws 128 nA at tt.
+
+2.6 Kick on the DAC node
+   With the fast switches above the DAC cascodes, the idle cascode sources
+   floated at 0.66 V and pulled the DAC node by 9 to 17 mV when a switch
+   closed. The switches sit below the cascodes and the units are W=1 L=5.
 
 3. Compressor and common-mode loop
 ----------------------------------
@@ -126,3 +171,35 @@ was designed, with ideal bias stand-ins around the block.
    refused the second run ("This VVP simulation has already run and can not be
    reused"), so the wakeup bench now holds three wake-ups in one transient, with
    PD raised again between them.
+
+5. Limits missed on the way
+---------------------------
+
+5.1 wakeup_error (at most 1% of full scale)
+   Each attempt below is a run of the wakeup bench, three wake-ups at m = 0,
+   +0.9 and -0.9, on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Worst error
+      * - 1
+        - first cut, 20 fast and 32 settle cycles
+        - 3.84% at tt, 4.98% at slow
+      * - 2
+        - exact common-mode weights (note 1.7)
+        - 2.52% at tt
+      * - 3
+        - as 2, with 16 fast and 38 settle cycles (READY at 1.82 ms)
+        - 1.14% at tt
+      * - 4
+        - as 3, with the faster bias lines (note 2.5)
+        - 0.38% at tt, 0.59% at slow (met)
+
+5.2 dynamic_range (stretch, at least 55 dB)
+   The noise bench gives 50.6 dB at tt, 49.9 dB at slow and 48.9 dB at fast
+   on the first cut. The .noise estimate of the output noise is 73 to 101 pA
+   rms from 0.5 Hz to 1 kHz, about three times the 26 pA of shot noise in the
+   plan. Its sources have not been split yet.

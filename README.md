@@ -27,7 +27,31 @@ BENCH --corner CORNER`, which runs the named bench of `benches/`. No block is dr
 figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
 high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
-RESULTS_TABLE
+The table below gives each row of the specification and the project's own rows. Where the
+specification sets a row at one corner (gain and supply current at tt, power-down current at fast),
+the other corners are printed for information and judge nothing. The THD row must finally hold on
+the extracted integrator core, which is not drawn yet, so it stays on the pending list. The
+open items of the project are listed in `signoff/pending`.
+
+| Figure | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | -0.85 dB | -0.78 dB | -1.14 dB | function |
+| Rejection of 6 kHz against 200 Hz | at least 20 dB | 31.2 dB | 34.8 dB | 27.1 dB | function |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 981 Hz | 799 Hz | 1231 Hz | response |
+| CMRR at 50 Hz, nominal | at least 40 dB | 46.8 dB | 47.2 dB | 45.3 dB | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.5 dB | 42.5 dB | 41.6 dB | cmrr |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.71 % | 0.97 % | 0.66 % | distortion |
+| THD, 200 Hz at m = 0.5 (schematic, not yet extracted) | at most -40 dB | -56.0 dB | -52.8 dB | -56.4 dB | distortion |
+| Power-down release to READY | at most 2 ms | 1.815 ms | 1.815 ms | 1.815 ms | wakeup |
+| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.38 % | 0.59 % | 0.29 % | wakeup |
+| Analog supply current after READY | at most 1.0 uA at tt | 0.866 uA | 0.710 uA | 1.145 uA | wakeup |
+| Analog power-down current | at most 20 nA at fast | 0.26 nA | 0.19 nA | 0.94 nA | wakeup |
+| Common-mode loop phase margin | at least 45 deg | 67.7 deg | 66.7 deg | 68.7 deg | cmfb_loop |
+| Common-mode loop gain at 50 Hz | (printed) | 43.8 dB | 44.2 dB | 42.5 dB | cmfb_loop |
+| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.6 us | startup |
+| THD at m = 1 (own row) | at most -30 dB | -45.0 dB | -39.5 dB | -46.1 dB | noise |
+| Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.5 dB | 49.5 dB | 47.3 dB | noise |
+| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 1.93 % | 1.41 % | 4.91 % | trim |
 
 ## 2. Use
 
