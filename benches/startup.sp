@@ -1,4 +1,4 @@
-* startup: bias reference start-up after a supply ramp
+startup: bias reference start-up after a supply ramp
 * ==============================================================================
 * startup.sp    bias reference start-up after a supply ramp
 * ==============================================================================

@@ -199,7 +199,8 @@ was designed, with ideal bias stand-ins around the block.
         - 0.38% at tt, 0.59% at slow (met)
 
 5.2 dynamic_range (stretch, at least 55 dB)
-   The noise bench gives 50.6 dB at tt, 49.9 dB at slow and 48.9 dB at fast
-   on the first cut. The .noise estimate of the output noise is 73 to 101 pA
-   rms from 0.5 Hz to 1 kHz, about three times the 26 pA of shot noise in the
-   plan. Its sources have not been split yet.
+   The noise bench gave 50.6 dB at tt, 49.9 dB at slow and 48.9 dB at fast on
+   the first cut, and 48.5, 49.5 and 47.3 dB on the current cut. The .noise
+   estimate of the output noise is 93 to 121 pA rms from 0.5 Hz to 1 kHz on the
+   current cut, three to four times the 26 pA of shot noise in the plan. Its
+   sources have not been split yet.
