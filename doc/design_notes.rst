@@ -172,6 +172,13 @@ was designed, with ideal bias stand-ins around the block.
    reused"), so the wakeup bench now holds three wake-ups in one transient, with
    PD raised again between them.
 
+4.3 Clock held before READY
+   Once the settling phase grew to 38 cycles, READY came 2.12 ms into the tone
+   benches, but their clock still stopped at 66.75 periods (2.04 ms). The
+   sequencer froze before READY, and the distortion bench found no READY edge.
+   The clock now stops at 72.75 periods (2.22 ms), and the rest window and the
+   tone start moved to 3.0 and 3.5 ms.
+
 5. Limits missed on the way
 ---------------------------
 
