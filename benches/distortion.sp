@@ -6,6 +6,7 @@ distortion: THD and output common-mode shift at 200 Hz, m = 0.5
 * The clock stops in a low half after READY, 72.75 periods from the start.
 .param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.5m m_tone=0.5
 .csparam m_tone=m_tone
+.csparam t_tone=t_tone
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
@@ -23,7 +24,7 @@ meas tran t_ready when v(ready)=0.9 rise=1
 echo "t_ready = $&t_ready"
 
 linearize i(vsense_p) i(vsense_n)
-let rest   = (time ge 3m)*(time lt 3.5m)
+let rest   = (time ge t_tone-0.5m)*(time lt t_tone)
 let window = (time ge 5m)*(time lt 15m)
 let out_d  = i(vsense_p) - i(vsense_n)
 let out_cm = (i(vsense_p) + i(vsense_n))/2

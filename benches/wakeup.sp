@@ -7,15 +7,16 @@ wakeup: supply ramp under PD, power-down current, wake-up and settling
 * cannot be restarted by a reset. PD falls at 0.3, 5.3 and 10.3 ms, and the
 * static input moves to m = +0.9 and then -0.9 while PD is high.
 .param t_release=300u t_hold=1 t_again=5m m_static=0.9
+.csparam t_again=t_again
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
 
-iin_p 0 inp pwl(0 20n 5.1m 20n 5.100005m {20n*(1+m_static)} 10.1m {20n*(1+m_static)}
-+              10.100005m {20n*(1-m_static)})
-iin_n 0 inn pwl(0 20n 5.1m 20n 5.100005m {20n*(1-m_static)} 10.1m {20n*(1-m_static)}
-+              10.100005m {20n*(1+m_static)})
+iin_p 0 inp pwl(0 20n {t_again+0.1m} 20n {t_again+0.1m+5n} {20n*(1+m_static)}
++              {2*t_again+0.1m} {20n*(1+m_static)} {2*t_again+0.1m+5n} {20n*(1-m_static)})
+iin_n 0 inn pwl(0 20n {t_again+0.1m} 20n {t_again+0.1m+5n} {20n*(1-m_static)}
++              {2*t_again+0.1m} {20n*(1-m_static)} {2*t_again+0.1m+5n} {20n*(1+m_static)})
 
 .control
 set num_threads=1
@@ -35,7 +36,7 @@ foreach wake 1 2 3
   let outn_ready = 1
   let outp_final = 0
   let outn_final = 0
-  let t_final = $wake*5m - 10u
+  let t_final = $wake*t_again - 10u
 
   meas tran t_low when v(pd)=0.9 fall=$wake
   meas tran t_ready when v(ready)=0.9 rise=$wake
