@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl test clean
+.PHONY: all netlist rtl test crossings clean
 
 all: netlist rtl
 
@@ -38,6 +38,22 @@ rtl: build/rtl/wake_sequencer.vvp
 build/rtl/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, run once outside CI
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the corners where the process, supply,
+# temperature and passive extremes pull against each other. The results are
+# recorded in the design notes.
+CROSSINGS       := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high
+CROSSING_BENCHES := startup cmfb_loop response cmrr distortion wakeup
+
+crossings: netlist rtl
+	@mkdir -p build/crossings
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/runs \
+	    2>&1 | tee build/crossings/crossings.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

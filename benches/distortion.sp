@@ -4,9 +4,13 @@ distortion: THD and output common-mode shift at 200 Hz, m = 0.5
 * ==============================================================================
 
 * The clock stops in a low half after READY, 72.75 periods from the start.
-.param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.5m m_tone=0.5
+.param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.0m m_tone=0.5
+* One period of the tone is judged, 2 ms after it starts.
+.param t_window={t_tone+2m} t_stop={t_tone+7m}
 .csparam m_tone=m_tone
 .csparam t_tone=t_tone
+.csparam t_window=t_window
+.csparam t_stop=t_stop
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
@@ -17,7 +21,7 @@ iin_n 0 inn dc 20n sin(20n {-20n*m_tone} 200 {t_tone})
 
 .control
 set num_threads=1
-tran 2u 15m 1.5m 2u
+tran 2u $&t_stop 1.5m 2u
 
 let t_ready = 1
 meas tran t_ready when v(ready)=0.9 rise=1
@@ -25,7 +29,7 @@ echo "t_ready = $&t_ready"
 
 linearize i(vsense_p) i(vsense_n)
 let rest   = (time ge t_tone-0.5m)*(time lt t_tone)
-let window = (time ge 5m)*(time lt 15m)
+let window = (time ge t_window)*(time lt t_stop)
 let out_d  = i(vsense_p) - i(vsense_n)
 let out_cm = (i(vsense_p) + i(vsense_n))/2
 let cm_rest = mean(out_cm*rest)/mean(rest)

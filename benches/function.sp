@@ -4,8 +4,13 @@ function: passband gain and stopband rejection of the whole IP
 * ==============================================================================
 
 * The clock stops in a low half after READY, 72.75 periods from the start.
-.param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.5m m_tone=0.25
+.param t_release=300u t_hold={72.75*period} t_again=1 t_tone=3.0m m_tone=0.25
+* One period of the 200 Hz tone is judged, 2 ms after the tones start.
+.param t_window={t_tone+2m} t_stop={t_tone+7m}
+.csparam t_window=t_window
+.csparam t_stop=t_stop
 .csparam m_tone=m_tone
+.csparam t_tone=t_tone
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
 .model wake_sequencer_cosim d_cosim simulation="ivlng"
@@ -18,10 +23,10 @@ iin_hn 0 inn dc 0 sin(0 {-20n*m_tone} 6k {t_tone})
 
 .control
 set num_threads=1
-tran 2u 15m 4m 2u
+tran 2u $&t_stop $&t_tone 2u
 
 linearize i(vsense_p) i(vsense_n)
-let window = (time ge 5m)*(time lt 15m)
+let window = (time ge t_window)*(time lt t_stop)
 let out_d  = i(vsense_p) - i(vsense_n)
 let tone   = 40n*m_tone
 let gain_db     = 20*log10(harmonic(out_d, time, window, 200)/tone)

@@ -4,9 +4,10 @@ wakeup: supply ramp under PD, power-down current, wake-up and settling
 * ==============================================================================
 
 * One transient holds three wake-ups, because the co-simulated sequencer
-* cannot be restarted by a reset. PD falls at 0.3, 5.3 and 10.3 ms, and the
-* static input moves to m = +0.9 and then -0.9 while PD is high.
-.param t_release=300u t_hold=1 t_again=5m m_static=0.9
+* cannot be restarted by a reset. PD falls at 0.3, 4.5 and 8.7 ms, and the
+* static input moves to m = +0.9 and then -0.9 while PD is high. Each wake-up
+* lasts long enough for the supply current to be read 1 to 2 ms after READY.
+.param t_release=300u t_hold=1 t_again=4.2m m_static=0.9
 .csparam t_again=t_again
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice
@@ -20,7 +21,8 @@ iin_n 0 inn pwl(0 20n {t_again+0.1m} 20n {t_again+0.1m+5n} {20n*(1-m_static)}
 
 .control
 set num_threads=1
-tran 2u 15m 0 2u
+let t_stop = 3*t_again
+tran 2u $&t_stop 0 2u
 
 * A failed measure leaves the value below, which fails its row.
 let ipd = -1
@@ -47,7 +49,9 @@ foreach wake 1 2 3
   if $wake = 1
     let t_late  = t_ready + 1m
     let t_later = t_ready + 2m
-    meas tran iq avg i(vdda_src) from=$&t_late to=$&t_later
+    if t_later < t_again
+      meas tran iq avg i(vdda_src) from=$&t_late to=$&t_later
+    end
   end
 
   * error in percent of the full-scale signal current of one output (20 nA)

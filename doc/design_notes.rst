@@ -159,7 +159,7 @@ was designed, with ideal bias stand-ins around the block.
 4. Sequencer co-simulation
 --------------------------
 
-2.1 Time reversal in the Icarus shim
+4.1 Time reversal in the Icarus shim
    A whole-IP transient with a 10 us maximum step printed "time reversal" errors
    from the d_cosim shim when ngspice rejected a step after the digital side
    had advanced (scratch run of the digital path around a stub core). The
