@@ -160,7 +160,7 @@ C {lab_pin.sym} 360 490 0 1 {name=l93 lab=mirror_supply}
 C {lab_pin.sym} 320 520 0 0 {name=l94 lab=sense}
 C {lab_pin.sym} 360 550 0 1 {name=l95 lab=sense}
 C {lab_pin.sym} 360 520 0 1 {name=l96 lab=mirror_supply}
-T {4 in parallel, W 4 bin for low gds} 310 560 0 0 0.16 0.16 {}
+T {8 in parallel, W 4 bin for low gds} 310 560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 470 520 0 0 {name=MM2 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 490 490 0 1 {name=l97 lab=mirror_supply}
 C {lab_pin.sym} 450 520 0 0 {name=l98 lab=sense}
@@ -202,13 +202,77 @@ C {lab_pin.sym} 360 750 0 1 {name=l125 lab=cm_sense}
 C {lab_pin.sym} 320 780 0 0 {name=l126 lab=cm_sense}
 C {lab_pin.sym} 360 810 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 360 780 0 1 {name=l128 lab=vss}
-T {two units, V_GS at U} 310 820 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 470 780 0 0 {name=MU2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 490 750 0 1 {name=l129 lab=cm_sense}
-C {lab_pin.sym} 450 780 0 0 {name=l130 lab=cm_sense}
-C {lab_pin.sym} 490 810 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 490 780 0 1 {name=l132 lab=vss}
-T {unit} 440 820 0 0 0.16 0.16 {}
+T {unit at U/4} 310 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 470 780 0 0 {name=MF1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 750 0 1 {name=lf1 lab=cm_sense}
+C {lab_pin.sym} 450 780 0 0 {name=lf2 lab=nbias_fixed}
+C {lab_pin.sym} 490 810 0 1 {name=lf3 lab=vss}
+C {lab_pin.sym} 490 780 0 1 {name=lf4 lab=vss}
+T {fixed unit, the pair takes U} 440 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MF2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 750 0 1 {name=lf5 lab=cm_sense}
+C {lab_pin.sym} 580 780 0 0 {name=lf6 lab=nbias_fixed}
+C {lab_pin.sym} 620 810 0 1 {name=lf7 lab=vss}
+C {lab_pin.sym} 620 780 0 1 {name=lf8 lab=vss}
+T {so the diode swings twice} 570 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 730 780 0 0 {name=MU2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 750 0 1 {name=lu1 lab=cm_sense}
+C {lab_pin.sym} 710 780 0 0 {name=lu2 lab=cm_sense}
+C {lab_pin.sym} 750 810 0 1 {name=lu3 lab=vss}
+C {lab_pin.sym} 750 780 0 1 {name=lu4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 780 0 0 {name=MU3 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 750 0 1 {name=lu5 lab=cm_sense}
+C {lab_pin.sym} 840 780 0 0 {name=lu6 lab=cm_sense}
+C {lab_pin.sym} 880 810 0 1 {name=lu7 lab=vss}
+C {lab_pin.sym} 880 780 0 1 {name=lu8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 990 780 0 0 {name=MU4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1010 750 0 1 {name=lu9 lab=cm_sense}
+C {lab_pin.sym} 970 780 0 0 {name=lu10 lab=cm_sense}
+C {lab_pin.sym} 1010 810 0 1 {name=lu11 lab=vss}
+C {lab_pin.sym} 1010 780 0 1 {name=lu12 lab=vss}
+T {4 units, V_GS at U/4, matched to the reference} 700 820 0 0 0.16 0.16 {}
+T {Common-mode sense mirror, second half} 360 1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1160 0 0 {name=MM9 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1130 0 1 {name=lm1 lab=mirror_supply}
+C {lab_pin.sym} 320 1160 0 0 {name=lm2 lab=sense}
+C {lab_pin.sym} 360 1190 0 1 {name=lm3 lab=sense}
+C {lab_pin.sym} 360 1160 0 1 {name=lm4 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 470 1160 0 0 {name=MM10 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 1130 0 1 {name=lm5 lab=mirror_supply}
+C {lab_pin.sym} 450 1160 0 0 {name=lm6 lab=sense}
+C {lab_pin.sym} 490 1190 0 1 {name=lm7 lab=sense}
+C {lab_pin.sym} 490 1160 0 1 {name=lm8 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1160 0 0 {name=MM11 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 1 {name=lm9 lab=mirror_supply}
+C {lab_pin.sym} 580 1160 0 0 {name=lm10 lab=sense}
+C {lab_pin.sym} 620 1190 0 1 {name=lm11 lab=sense}
+C {lab_pin.sym} 620 1160 0 1 {name=lm12 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 730 1160 0 0 {name=MM12 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 1130 0 1 {name=lm13 lab=mirror_supply}
+C {lab_pin.sym} 710 1160 0 0 {name=lm14 lab=sense}
+C {lab_pin.sym} 750 1190 0 1 {name=lm15 lab=sense}
+C {lab_pin.sym} 750 1160 0 1 {name=lm16 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1280 0 0 {name=MM13 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1250 0 1 {name=lm17 lab=mirror_supply}
+C {lab_pin.sym} 320 1280 0 0 {name=lm18 lab=sense}
+C {lab_pin.sym} 360 1310 0 1 {name=lm19 lab=cm_sense}
+C {lab_pin.sym} 360 1280 0 1 {name=lm20 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 470 1280 0 0 {name=MM14 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 1250 0 1 {name=lm21 lab=mirror_supply}
+C {lab_pin.sym} 450 1280 0 0 {name=lm22 lab=sense}
+C {lab_pin.sym} 490 1310 0 1 {name=lm23 lab=cm_sense}
+C {lab_pin.sym} 490 1280 0 1 {name=lm24 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1280 0 0 {name=MM15 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 1 {name=lm25 lab=mirror_supply}
+C {lab_pin.sym} 580 1280 0 0 {name=lm26 lab=sense}
+C {lab_pin.sym} 620 1310 0 1 {name=lm27 lab=cm_sense}
+C {lab_pin.sym} 620 1280 0 1 {name=lm28 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 730 1280 0 0 {name=MM16 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 1250 0 1 {name=lm29 lab=mirror_supply}
+C {lab_pin.sym} 710 1280 0 0 {name=lm30 lab=sense}
+C {lab_pin.sym} 750 1310 0 1 {name=lm31 lab=cm_sense}
+C {lab_pin.sym} 750 1280 0 1 {name=lm32 lab=mirror_supply}
+T {8 a side, for the match of the copy} 310 1320 0 0 0.16 0.16 {}
 T {Wire loads} 360 900 0 0 0.3 0.3 {}
 C {capa.sym} 380 1000 0 0 {name=Cw1 m=1 value=30f}
 C {lab_pin.sym} 380 970 0 1 {name=l133 lab=cm_ctrl}
