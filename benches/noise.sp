@@ -15,10 +15,13 @@ set num_threads=1
 
 * Output noise current from 0.5 Hz to 1 kHz. The loads are noiseless, so
 * this is the filter's own noise, read as voltage across 10 kOhm.
-noise v(outp, outn) iin_p dec 20 0.5 1k
+noise v(outp, outn) iin_p dec 20 0.5 1k 1
 setplot noise2
 let noise_rms = onoise_total/10k
-echo "noise_rms_pa = $&noise_rms"
+let noise_rms_pa = noise_rms*1e12
+echo "noise_rms_pa = $&noise_rms_pa"
+set noise_load = 10k
+set noise_devices = noise_devices.txt
 setplot const
 
 * THD against modulation index; the -40 dB point is interpolated in dB
@@ -51,4 +54,6 @@ let dynamic_range_db = 20*log10(signal_rms/noise2.noise_rms)
 echo "m_at_40db = $m_40"
 echo "dynamic_range_db = $&dynamic_range_db"
 .endc
+
+.include benches/include/noise_largest.spice
 .end

@@ -43,5 +43,33 @@ else
     record fail "measure_missing did not run"
 fi
 
+# ------------------------------------------------------------------------------
+# Noise contributions, ranked by device in both declaration orders
+# ------------------------------------------------------------------------------
+
+mkdir -p build/tests
+for order in ab ba; do
+    log=$(ngspice -b tests/cases/noise_largest_$order.cir 2>&1)
+    ranks=$(printf '%s\n' "$log" | grep '^noise contribution ')
+    if [ "$(printf '%s\n' "$ranks" | grep -c .)" -ne 2 ]; then
+        record fail "noise_largest_$order printed $(printf '%s\n' "$ranks" | grep -c .) of 2 ranks"
+        continue
+    fi
+    check=$(printf '%s\n' "$ranks" | awk '
+        NR == 1 && $NF == "onoise_total_r.x_high.rbody" && $4 > 102940*0.99 && $4 < 102940*1.01 {ok++}
+        NR == 2 && $NF == "onoise_total_r.x_low.rbody"  && $4 > 51470*0.99  && $4 < 51470*1.01  {ok++}
+        END {print ok + 0}')
+    if [ "$check" -eq 2 ]; then record pass "noise_largest_$order"; else record fail "noise_largest_$order"; fi
+done
+
+log=$(ngspice -b tests/cases/noise_largest_missing.cir 2>&1)
+if printf '%s\n' "$log" | grep -q '^noise contribution '; then
+    record fail "noise run without summary ranked devices"
+elif printf '%s\n' "$log" | grep -q '^error: noise2 holds no per-device totals'; then
+    record pass "noise run without summary ranks nothing"
+else
+    record fail "noise_largest_missing did not run"
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
