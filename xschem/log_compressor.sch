@@ -67,22 +67,17 @@ C {lab_pin.sym} 300 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 300 120 0 1 {name=l32 lab=vss}
 T {unit replica of the U diode} 250 160 0 0 0.16 0.16 {}
 T {Correction sink inp} -60 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 380 0 0 {name=MCP1 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 380 0 0 {name=MCP1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 350 0 1 {name=l33 lab=inp}
 C {lab_pin.sym} -60 380 0 0 {name=l34 lab=cm_ctrl}
 C {lab_pin.sym} -20 410 0 1 {name=l35 lab=stack_inp1}
 C {lab_pin.sym} -20 380 0 1 {name=l36 lab=vss}
-T {3 in series, W/L 35/60, 2100 um2 for matching} -70 420 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 480 0 0 {name=MCP2 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 in series, W/L 52/40, 2080 um2 for matching, short for phase} -70 420 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -40 480 0 0 {name=MCP2 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 450 0 1 {name=l37 lab=stack_inp1}
 C {lab_pin.sym} -60 480 0 0 {name=l38 lab=cm_ctrl}
-C {lab_pin.sym} -20 510 0 1 {name=l39 lab=stack_inp2}
+C {lab_pin.sym} -20 510 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -20 480 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -40 580 0 0 {name=MCP3 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 550 0 1 {name=l41 lab=stack_inp2}
-C {lab_pin.sym} -60 580 0 0 {name=l42 lab=cm_ctrl}
-C {lab_pin.sym} -20 610 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} -20 580 0 1 {name=l44 lab=vss}
 T {Compressor node inn} 700 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -240 0 0 {name=MAN1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l45 lab=vdda}
@@ -132,22 +127,17 @@ C {lab_pin.sym} 1200 150 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1200 120 0 1 {name=l76 lab=vss}
 T {unit replica of the U diode} 1150 160 0 0 0.16 0.16 {}
 T {Correction sink inn} 840 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 380 0 0 {name=MCN1 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 380 0 0 {name=MCN1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 350 0 1 {name=l77 lab=inn}
 C {lab_pin.sym} 840 380 0 0 {name=l78 lab=cm_ctrl}
 C {lab_pin.sym} 880 410 0 1 {name=l79 lab=stack_inn1}
 C {lab_pin.sym} 880 380 0 1 {name=l80 lab=vss}
-T {3 in series, W/L 35/60, 2100 um2 for matching} 830 420 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 480 0 0 {name=MCN2 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 in series, W/L 52/40, 2080 um2 for matching, short for phase} 830 420 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 480 0 0 {name=MCN2 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 450 0 1 {name=l81 lab=stack_inn1}
 C {lab_pin.sym} 840 480 0 0 {name=l82 lab=cm_ctrl}
-C {lab_pin.sym} 880 510 0 1 {name=l83 lab=stack_inn2}
+C {lab_pin.sym} 880 510 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 880 480 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 580 0 0 {name=MCN3 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 550 0 1 {name=l85 lab=stack_inn2}
-C {lab_pin.sym} 840 580 0 0 {name=l86 lab=cm_ctrl}
-C {lab_pin.sym} 880 610 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 880 580 0 1 {name=l88 lab=vss}
 T {Common-mode sense mirror} 360 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 380 0 0 {name=MW W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 350 0 1 {name=l89 lab=vdda}
