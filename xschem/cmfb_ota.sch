@@ -121,7 +121,7 @@ C {lab_pin.sym} 420 370 0 1 {name=l101 lab=load_b2}
 C {lab_pin.sym} 380 400 0 0 {name=l102 lab=mirror}
 C {lab_pin.sym} 420 430 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l104 lab=vss}
-T {Reference, V_GS at U} 1000 -120 0 0 0.3 0.3 {}
+T {Reference, four units at U} 1000 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -40 0 0 {name=MR1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -70 0 1 {name=l105 lab=vdda}
 C {lab_pin.sym} 980 -40 0 0 {name=l106 lab=pbias_fixed}
