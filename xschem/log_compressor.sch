@@ -67,22 +67,17 @@ C {lab_pin.sym} 300 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 300 120 0 1 {name=l32 lab=vss}
 T {unit replica of the U diode} 250 160 0 0 0.16 0.16 {}
 T {Correction sink inp} -60 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 380 0 0 {name=MCP1 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -40 380 0 0 {name=MCP1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 350 0 1 {name=l33 lab=inp}
 C {lab_pin.sym} -60 380 0 0 {name=l34 lab=cm_ctrl}
 C {lab_pin.sym} -20 410 0 1 {name=l35 lab=stack_inp1}
 C {lab_pin.sym} -20 380 0 1 {name=l36 lab=vss}
-T {3 in series, W/L 35/60, 2100 um2 for matching} -70 420 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -40 480 0 0 {name=MCP2 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 in series, W/L 52/40, 2080 um2 for matching, short for phase} -70 420 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -40 480 0 0 {name=MCP2 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 450 0 1 {name=l37 lab=stack_inp1}
 C {lab_pin.sym} -60 480 0 0 {name=l38 lab=cm_ctrl}
-C {lab_pin.sym} -20 510 0 1 {name=l39 lab=stack_inp2}
+C {lab_pin.sym} -20 510 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} -20 480 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -40 580 0 0 {name=MCP3 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 550 0 1 {name=l41 lab=stack_inp2}
-C {lab_pin.sym} -60 580 0 0 {name=l42 lab=cm_ctrl}
-C {lab_pin.sym} -20 610 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} -20 580 0 1 {name=l44 lab=vss}
 T {Compressor node inn} 700 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -240 0 0 {name=MAN1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -270 0 1 {name=l45 lab=vdda}
@@ -132,22 +127,17 @@ C {lab_pin.sym} 1200 150 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1200 120 0 1 {name=l76 lab=vss}
 T {unit replica of the U diode} 1150 160 0 0 0.16 0.16 {}
 T {Correction sink inn} 840 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 380 0 0 {name=MCN1 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 860 380 0 0 {name=MCN1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 350 0 1 {name=l77 lab=inn}
 C {lab_pin.sym} 840 380 0 0 {name=l78 lab=cm_ctrl}
 C {lab_pin.sym} 880 410 0 1 {name=l79 lab=stack_inn1}
 C {lab_pin.sym} 880 380 0 1 {name=l80 lab=vss}
-T {3 in series, W/L 35/60, 2100 um2 for matching} 830 420 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 480 0 0 {name=MCN2 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 in series, W/L 52/40, 2080 um2 for matching, short for phase} 830 420 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 480 0 0 {name=MCN2 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 450 0 1 {name=l81 lab=stack_inn1}
 C {lab_pin.sym} 840 480 0 0 {name=l82 lab=cm_ctrl}
-C {lab_pin.sym} 880 510 0 1 {name=l83 lab=stack_inn2}
+C {lab_pin.sym} 880 510 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 880 480 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 580 0 0 {name=MCN3 W=35 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 550 0 1 {name=l85 lab=stack_inn2}
-C {lab_pin.sym} 840 580 0 0 {name=l86 lab=cm_ctrl}
-C {lab_pin.sym} 880 610 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 880 580 0 1 {name=l88 lab=vss}
 T {Common-mode sense mirror} 360 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 380 0 0 {name=MW W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 350 0 1 {name=l89 lab=vdda}
@@ -160,7 +150,7 @@ C {lab_pin.sym} 360 490 0 1 {name=l93 lab=mirror_supply}
 C {lab_pin.sym} 320 520 0 0 {name=l94 lab=sense}
 C {lab_pin.sym} 360 550 0 1 {name=l95 lab=sense}
 C {lab_pin.sym} 360 520 0 1 {name=l96 lab=mirror_supply}
-T {4 in parallel, W 4 bin for low gds} 310 560 0 0 0.16 0.16 {}
+T {8 in parallel, W 4 bin for low gds} 310 560 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} 470 520 0 0 {name=MM2 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 490 490 0 1 {name=l97 lab=mirror_supply}
 C {lab_pin.sym} 450 520 0 0 {name=l98 lab=sense}
@@ -202,13 +192,77 @@ C {lab_pin.sym} 360 750 0 1 {name=l125 lab=cm_sense}
 C {lab_pin.sym} 320 780 0 0 {name=l126 lab=cm_sense}
 C {lab_pin.sym} 360 810 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 360 780 0 1 {name=l128 lab=vss}
-T {two units, V_GS at U} 310 820 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 470 780 0 0 {name=MU2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 490 750 0 1 {name=l129 lab=cm_sense}
-C {lab_pin.sym} 450 780 0 0 {name=l130 lab=cm_sense}
-C {lab_pin.sym} 490 810 0 1 {name=l131 lab=vss}
-C {lab_pin.sym} 490 780 0 1 {name=l132 lab=vss}
-T {unit} 440 820 0 0 0.16 0.16 {}
+T {unit at U/4} 310 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 470 780 0 0 {name=MF1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 750 0 1 {name=lf1 lab=cm_sense}
+C {lab_pin.sym} 450 780 0 0 {name=lf2 lab=nbias_fixed}
+C {lab_pin.sym} 490 810 0 1 {name=lf3 lab=vss}
+C {lab_pin.sym} 490 780 0 1 {name=lf4 lab=vss}
+T {fixed unit, the pair takes U} 440 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=MF2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 750 0 1 {name=lf5 lab=cm_sense}
+C {lab_pin.sym} 580 780 0 0 {name=lf6 lab=nbias_fixed}
+C {lab_pin.sym} 620 810 0 1 {name=lf7 lab=vss}
+C {lab_pin.sym} 620 780 0 1 {name=lf8 lab=vss}
+T {so the diode swings twice} 570 820 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 730 780 0 0 {name=MU2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 750 0 1 {name=lu1 lab=cm_sense}
+C {lab_pin.sym} 710 780 0 0 {name=lu2 lab=cm_sense}
+C {lab_pin.sym} 750 810 0 1 {name=lu3 lab=vss}
+C {lab_pin.sym} 750 780 0 1 {name=lu4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 860 780 0 0 {name=MU3 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 750 0 1 {name=lu5 lab=cm_sense}
+C {lab_pin.sym} 840 780 0 0 {name=lu6 lab=cm_sense}
+C {lab_pin.sym} 880 810 0 1 {name=lu7 lab=vss}
+C {lab_pin.sym} 880 780 0 1 {name=lu8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 990 780 0 0 {name=MU4 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1010 750 0 1 {name=lu9 lab=cm_sense}
+C {lab_pin.sym} 970 780 0 0 {name=lu10 lab=cm_sense}
+C {lab_pin.sym} 1010 810 0 1 {name=lu11 lab=vss}
+C {lab_pin.sym} 1010 780 0 1 {name=lu12 lab=vss}
+T {4 units, V_GS at U/4, matched to the reference} 700 820 0 0 0.16 0.16 {}
+T {Common-mode sense mirror, second half} 360 1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1160 0 0 {name=MM9 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1130 0 1 {name=lm1 lab=mirror_supply}
+C {lab_pin.sym} 320 1160 0 0 {name=lm2 lab=sense}
+C {lab_pin.sym} 360 1190 0 1 {name=lm3 lab=sense}
+C {lab_pin.sym} 360 1160 0 1 {name=lm4 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 470 1160 0 0 {name=MM10 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 1130 0 1 {name=lm5 lab=mirror_supply}
+C {lab_pin.sym} 450 1160 0 0 {name=lm6 lab=sense}
+C {lab_pin.sym} 490 1190 0 1 {name=lm7 lab=sense}
+C {lab_pin.sym} 490 1160 0 1 {name=lm8 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1160 0 0 {name=MM11 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1130 0 1 {name=lm9 lab=mirror_supply}
+C {lab_pin.sym} 580 1160 0 0 {name=lm10 lab=sense}
+C {lab_pin.sym} 620 1190 0 1 {name=lm11 lab=sense}
+C {lab_pin.sym} 620 1160 0 1 {name=lm12 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 730 1160 0 0 {name=MM12 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 1130 0 1 {name=lm13 lab=mirror_supply}
+C {lab_pin.sym} 710 1160 0 0 {name=lm14 lab=sense}
+C {lab_pin.sym} 750 1190 0 1 {name=lm15 lab=sense}
+C {lab_pin.sym} 750 1160 0 1 {name=lm16 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 340 1280 0 0 {name=MM13 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 1250 0 1 {name=lm17 lab=mirror_supply}
+C {lab_pin.sym} 320 1280 0 0 {name=lm18 lab=sense}
+C {lab_pin.sym} 360 1310 0 1 {name=lm19 lab=cm_sense}
+C {lab_pin.sym} 360 1280 0 1 {name=lm20 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 470 1280 0 0 {name=MM14 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 490 1250 0 1 {name=lm21 lab=mirror_supply}
+C {lab_pin.sym} 450 1280 0 0 {name=lm22 lab=sense}
+C {lab_pin.sym} 490 1310 0 1 {name=lm23 lab=cm_sense}
+C {lab_pin.sym} 490 1280 0 1 {name=lm24 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1280 0 0 {name=MM15 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1250 0 1 {name=lm25 lab=mirror_supply}
+C {lab_pin.sym} 580 1280 0 0 {name=lm26 lab=sense}
+C {lab_pin.sym} 620 1310 0 1 {name=lm27 lab=cm_sense}
+C {lab_pin.sym} 620 1280 0 1 {name=lm28 lab=mirror_supply}
+C {sky130_fd_pr/pfet_01v8.sym} 730 1280 0 0 {name=MM16 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 750 1250 0 1 {name=lm29 lab=mirror_supply}
+C {lab_pin.sym} 710 1280 0 0 {name=lm30 lab=sense}
+C {lab_pin.sym} 750 1310 0 1 {name=lm31 lab=cm_sense}
+C {lab_pin.sym} 750 1280 0 1 {name=lm32 lab=mirror_supply}
+T {8 a side, for the match of the copy} 310 1320 0 0 0.16 0.16 {}
 T {Wire loads} 360 900 0 0 0.3 0.3 {}
 C {capa.sym} 380 1000 0 0 {name=Cw1 m=1 value=30f}
 C {lab_pin.sym} 380 970 0 1 {name=l133 lab=cm_ctrl}
