@@ -24,7 +24,8 @@ set noise_load = 10k
 set noise_devices = noise_devices.txt
 setplot const
 
-* THD against modulation index; the -40 dB point is interpolated in dB
+* THD against modulation index over one period of the tone; the -40 dB point
+* is interpolated in dB
 set m_low = 0
 set thd_low = -200
 set m_40 = 1
@@ -32,9 +33,9 @@ set found = 0
 foreach m_value 0.5 0.7 0.85 1
   alterparam m_tone = $m_value
   reset
-  tran 5u 15m 4m 10u
+  tran 5u 10m 4m 10u
   linearize i(vsense_p) i(vsense_n)
-  let window = (time ge 5m)*(time lt 15m)
+  let window = (time ge 5m)*(time lt 10m)
   let thd = thd_db(i(vsense_p) - i(vsense_n), time, window, 200)
   let m_percent = $m_value*100
   echo "thd_m$&m_percent = $&thd"
