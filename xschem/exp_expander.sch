@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 40 0 0 {name=l8 lab=casc}
 C {lab_pin.sym} 60 70 2 1 {name=l9 lab=dp}
 C {lab_pin.sym} 60 40 2 1 {name=l10 lab=vss}
 T {cascode, W=1 L=20} 120 32 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 40 200 0 0 {name=Mop W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 200 0 0 {name=Mop W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 60 170 2 1 {name=l11 lab=dp}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=xp}
 C {lab_pin.sym} 60 230 2 1 {name=l13 lab=vss}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 620 40 0 0 {name=l16 lab=casc}
 C {lab_pin.sym} 660 70 2 1 {name=l17 lab=dn}
 C {lab_pin.sym} 660 40 2 1 {name=l18 lab=vss}
 T {cascode, W=1 L=20} 720 32 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=Mon W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=Mon W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 170 2 1 {name=l19 lab=dn}
 C {lab_pin.sym} 620 200 0 0 {name=l20 lab=xn}
 C {lab_pin.sym} 660 230 2 1 {name=l21 lab=vss}

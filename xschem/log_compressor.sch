@@ -36,13 +36,13 @@ C {lab_pin.sym} 100 -240 0 0 {name=l10 lab=pbias_trim}
 C {lab_pin.sym} 140 -210 0 1 {name=l11 lab=lup}
 C {lab_pin.sym} 140 -240 0 1 {name=l12 lab=vdda}
 T {trim unit, I_T into the lift} 90 -200 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 120 -60 0 0 {name=MLP2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -60 0 0 {name=MLP2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 -90 0 1 {name=l13 lab=lup}
 C {lab_pin.sym} 100 -60 0 0 {name=l14 lab=lup}
 C {lab_pin.sym} 140 -30 0 1 {name=l15 lab=inp}
 C {lab_pin.sym} 140 -60 0 1 {name=l16 lab=inp}
 T {unit, body at U (deep n-well)} 90 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MDP W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MDP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 90 0 1 {name=l17 lab=inp}
 C {lab_pin.sym} -220 120 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -180 150 0 1 {name=l19 lab=vss}
@@ -54,13 +54,13 @@ C {lab_pin.sym} 100 120 0 0 {name=l22 lab=nbias_trim}
 C {lab_pin.sym} 140 150 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 140 120 0 1 {name=l24 lab=vss}
 T {trim unit, returns I_T} 90 160 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 -60 0 0 {name=MKP W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 -60 0 0 {name=MKP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 -90 0 1 {name=l25 lab=sense}
 C {lab_pin.sym} 260 -60 0 0 {name=l26 lab=lup}
 C {lab_pin.sym} 300 -30 0 1 {name=l27 lab=replica_inp}
 C {lab_pin.sym} 300 -60 0 1 {name=l28 lab=replica_inp}
 T {unit, deep n-well, holds replica V_DS near U} 250 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 120 0 0 {name=MSP W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 120 0 0 {name=MSP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l29 lab=replica_inp}
 C {lab_pin.sym} 260 120 0 0 {name=l30 lab=inp}
 C {lab_pin.sym} 300 150 0 1 {name=l31 lab=vss}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 1000 -240 0 0 {name=l54 lab=pbias_trim}
 C {lab_pin.sym} 1040 -210 0 1 {name=l55 lab=lun}
 C {lab_pin.sym} 1040 -240 0 1 {name=l56 lab=vdda}
 T {trim unit, I_T into the lift} 990 -200 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 0 {name=MLN2 W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 -60 0 0 {name=MLN2 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 -90 0 1 {name=l57 lab=lun}
 C {lab_pin.sym} 1000 -60 0 0 {name=l58 lab=lun}
 C {lab_pin.sym} 1040 -30 0 1 {name=l59 lab=inn}
 C {lab_pin.sym} 1040 -60 0 1 {name=l60 lab=inn}
 T {unit, body at U (deep n-well)} 990 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MDN W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MDN W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l61 lab=inn}
 C {lab_pin.sym} 680 120 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 720 150 0 1 {name=l63 lab=vss}
@@ -119,13 +119,13 @@ C {lab_pin.sym} 1000 120 0 0 {name=l66 lab=nbias_trim}
 C {lab_pin.sym} 1040 150 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1040 120 0 1 {name=l68 lab=vss}
 T {trim unit, returns I_T} 990 160 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 -60 0 0 {name=MKN W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -60 0 0 {name=MKN W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 -90 0 1 {name=l69 lab=sense}
 C {lab_pin.sym} 1160 -60 0 0 {name=l70 lab=lun}
 C {lab_pin.sym} 1200 -30 0 1 {name=l71 lab=replica_inn}
 C {lab_pin.sym} 1200 -60 0 1 {name=l72 lab=replica_inn}
 T {unit, deep n-well, holds replica V_DS near U} 1150 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 120 0 0 {name=MSN W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 120 0 0 {name=MSN W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 90 0 1 {name=l73 lab=replica_inn}
 C {lab_pin.sym} 1160 120 0 0 {name=l74 lab=inn}
 C {lab_pin.sym} 1200 150 0 1 {name=l75 lab=vss}
