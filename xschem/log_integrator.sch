@@ -491,7 +491,7 @@ C {lab_pin.sym} 1160 3010 2 1 {name=l297 lab=vdda}
 C {lab_pin.sym} 1120 3040 0 0 {name=l298 lab=pmid}
 C {lab_pin.sym} 1160 3070 2 1 {name=l299 lab=pmid}
 C {lab_pin.sym} 1160 3040 2 1 {name=l300 lab=vdda}
-T {short units, V_SG about 0.15 V under the mirror} 1220 3032 0 0 0.16 0.16 {}
+T {short units, V_SG about 0.1 V under the mirror} 1220 3032 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3040 0 0 {name=Mb2a W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 3010 2 1 {name=l301 lab=vdda}
 C {lab_pin.sym} 1320 3040 0 0 {name=l302 lab=pmid}
@@ -514,7 +514,7 @@ C {lab_pin.sym} 1120 3300 0 0 {name=l314 lab=nbias_trim}
 C {lab_pin.sym} 1160 3330 2 1 {name=l315 lab=vss}
 C {lab_pin.sym} 1160 3300 2 1 {name=l316 lab=vss}
 T {unit sink, I0} 1220 3292 0 0 0.16 0.16 {}
-T {pcas leaves the mirror units 0.15 V less V_SD than their V_SG, so the input} 1100 3380 0 0 0.16 0.16 {}
+T {pcas leaves the mirror units about 0.1 V less V_SD than their V_SG, so the input} 1100 3380 0 0 0.16 0.16 {}
 T {cascodes keep that much V_SD above their diode connection.} 1100 3405 0 0 0.16 0.16 {}
 T {Wire loads} 2000 2940 0 0 0.35 0.35 {}
 C {capa.sym} 2060 3040 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
