@@ -57,7 +57,7 @@ cw_la_p    la_p        vss 30f
 cw_la_n    la_n        vss 30f
 cw_ly_p    ly_p        vss 40f
 cw_ly_n    ly_n        vss 40f
-cw_cmsense cm_sense    vss 20f
+cw_cmsense cm_sense    vss 40f
 cw_cmctrl  cm_ctrl     vss 20f
 cw_pt      pbias_trim  vss 100f
 cw_nt      nbias_trim  vss 100f

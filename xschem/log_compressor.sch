@@ -267,9 +267,9 @@ T {Wire loads} 360 900 0 0 0.3 0.3 {}
 C {capa.sym} 380 1000 0 0 {name=Cw1 m=1 value=30f}
 C {lab_pin.sym} 380 970 0 1 {name=l133 lab=cm_ctrl}
 C {lab_pin.sym} 380 1030 0 1 {name=l134 lab=vss}
-C {capa.sym} 480 1000 0 0 {name=Cw2 m=1 value=20f}
+C {capa.sym} 480 1000 0 0 {name=Cw2 m=1 value=60f}
 C {lab_pin.sym} 480 970 0 1 {name=l135 lab=cm_sense}
 C {lab_pin.sym} 480 1030 0 1 {name=l136 lab=vss}
-C {capa.sym} 580 1000 0 0 {name=Cw3 m=1 value=10f}
+C {capa.sym} 580 1000 0 0 {name=Cw3 m=1 value=40f}
 C {lab_pin.sym} 580 970 0 1 {name=l137 lab=sense}
 C {lab_pin.sym} 580 1030 0 1 {name=l138 lab=vss}
