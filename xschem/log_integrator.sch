@@ -341,31 +341,3 @@ C {lab_pin.sym} 1120 3300 0 0 {name=l220 lab=nbias_trim}
 C {lab_pin.sym} 1160 3330 2 1 {name=l221 lab=vss}
 C {lab_pin.sym} 1160 3300 2 1 {name=l222 lab=vss}
 T {unit sink, I0} 1220 3292 0 0 0.16 0.16 {}
-T {Wire loads} 3400 -60 0 0 0.35 0.35 {}
-C {capa.sym} 3460 40 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3460 10 0 0 {name=l223 lab=lxp}
-C {lab_pin.sym} 3460 70 0 0 {name=l224 lab=vss}
-C {capa.sym} 3620 40 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3620 10 0 0 {name=l225 lab=lxn}
-C {lab_pin.sym} 3620 70 0 0 {name=l226 lab=vss}
-C {capa.sym} 3780 40 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3780 10 0 0 {name=l227 lab=rail}
-C {lab_pin.sym} 3780 70 0 0 {name=l228 lab=vss}
-C {capa.sym} 3940 40 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3940 10 0 0 {name=l229 lab=casc}
-C {lab_pin.sym} 3940 70 0 0 {name=l230 lab=vss}
-C {capa.sym} 4100 40 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4100 10 0 0 {name=l231 lab=half}
-C {lab_pin.sym} 4100 70 0 0 {name=l232 lab=vss}
-C {capa.sym} 4260 40 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4260 10 0 0 {name=l233 lab=pcas}
-C {lab_pin.sym} 4260 70 0 0 {name=l234 lab=vss}
-C {capa.sym} 4420 40 0 0 {name=Cw7 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4420 10 0 0 {name=l235 lab=pbias_trim}
-C {lab_pin.sym} 4420 70 0 0 {name=l236 lab=vss}
-C {capa.sym} 4580 40 0 0 {name=Cw8 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4580 10 0 0 {name=l237 lab=nbias_trim}
-C {lab_pin.sym} 4580 70 0 0 {name=l238 lab=vss}
-C {capa.sym} 4740 40 0 0 {name=Cw9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 4740 10 0 0 {name=l239 lab=vpre}
-C {lab_pin.sym} 4740 70 0 0 {name=l240 lab=vss}
