@@ -1,0 +1,167 @@
+integrator_cell: common-mode gain and differential leak of the drawn integrator alone
+* ==============================================================================
+* integrator_cell.sp    DC weights of one log_integrator, kit-device fixtures
+* ==============================================================================
+
+* The same measurement as the integrator bench, with the integrator as the only
+* block of the project. Bias lines come from unit diodes fed with the unit
+* currents that the bias mirror delivers at tt, and the drain rail, cascode and
+* injection lines from kit-device copies of the replica's branches.
+
+.param state_u=26n
+.param unit_trim=8.3n
+.param unit_fixed=13.2n
+.param mos_ad=0.29 mos_pd=2.58
+.param lift_ad=1.16 lift_pd=8.58
+
+* ------------------------------------------------------------------------------
+* Supply and bias lines
+* ------------------------------------------------------------------------------
+
+vdda vdda 0 {vdd}
+vpre pre 0 0
+vvpre vpre_a 0 0
+
+xptrim pbias_trim pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+iptrim pbias_trim 0 {unit_trim}
+xntrim nbias_trim nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+intrim vdda nbias_trim {unit_trim}
+xpfixed pbias_fixed pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+ipfixed pbias_fixed 0 {unit_fixed}
+xnfixed nbias_fixed nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+infixed vdda nbias_fixed {unit_fixed}
+
+* ------------------------------------------------------------------------------
+* Injection, cascode and drain rail, as in the replica
+* ------------------------------------------------------------------------------
+
+.subckt unit_p d g s b l=20
+x1 d g s b sky130_fd_pr__pfet_01v8 w=1 l={l}
++  ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+.ends unit_p
+.subckt unit_n d g s b l=20
+x1 d g s b sky130_fd_pr__nfet_01v8 w=1 l={l}
++  ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
+.ends unit_n
+.subckt lift_n d g s b
+x1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=2
++  ad=lift_ad as=lift_ad pd=lift_pd ps=lift_pd nrd=0.0725 nrs=0.0725
+.ends lift_n
+
+xbs1 bmid pbias_fixed vdda vdda unit_p l=12.45
+xbs2 bnode pbias_fixed bmid vdda unit_p l=12.45
+xbd  bnode bnode 0 0 lift_n
+xbls inject pbias_trim vdda vdda unit_p
+xbl  inject inject bnode bnode lift_n
+xblk bnode nbias_trim 0 0 unit_n
+
+xqf1 qnode pbias_fixed vdda vdda unit_p
+xqf2 qnode pbias_fixed vdda vdda unit_p
+xqd  qnode qnode 0 0 lift_n
+xqls qlift pbias_trim vdda vdda unit_p
+xql  qlift qlift qnode qnode lift_n
+xqlk qnode nbias_trim 0 0 unit_n
+xcs  casc pbias_trim vdda vdda unit_p
+xcd  casc casc qlift qlift lift_n
+xck  qlift nbias_trim 0 0 unit_n
+
+xr1 vdda casc rail rail lift_n
+xr2 vdda casc rail rail lift_n
+xr3 vdda casc rail rail lift_n
+xr4 vdda casc rail rail lift_n
+xr5 vdda casc rail rail lift_n
+xr6 vdda casc rail rail lift_n
+xr7 vdda casc rail rail lift_n
+xr8 vdda casc rail rail lift_n
+xrb rail nbias_fixed 0 0 unit_n
+
+* ------------------------------------------------------------------------------
+* Input and feedback states, unit diodes with unit lifts
+* ------------------------------------------------------------------------------
+
+.subckt state_lift vdda vss node lift pbias nbias
+xdiode node node vss vss lift_n
+xsource lift pbias vdda vdda unit_p
+xlift lift lift node node lift_n
+xsink node nbias vss vss unit_n
+.ends state_lift
+
+iin_p  0 u_p  dc {state_u}
+iin_n  0 u_n  dc {state_u}
+ifb_p  0 y_n  dc {state_u}
+ifb_n  0 y_p  dc {state_u}
+xinput_p    vdda 0 u_p lu_p pbias_trim nbias_trim state_lift
+xinput_n    vdda 0 u_n lu_n pbias_trim nbias_trim state_lift
+xfeedback_p vdda 0 y_n ly_n pbias_trim nbias_trim state_lift
+xfeedback_n vdda 0 y_p ly_p pbias_trim nbias_trim state_lift
+
+* ------------------------------------------------------------------------------
+* Integrator under test, wired as integrator 1
+* ------------------------------------------------------------------------------
+
+xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
++    pbias_trim nbias_trim log_integrator
+
+* ------------------------------------------------------------------------------
+* State readout, expander devices into a held drain
+* ------------------------------------------------------------------------------
+
+xcp read_p casc dp 0 unit_n
+xop dp a_p 0 0 lift_n
+xcn read_n casc dn 0 unit_n
+xon dn a_n 0 0 lift_n
+vread_p drain read_p 0
+vread_n drain read_n 0
+vdrain  drain 0 0.9
+
+.control
+set num_threads=1
+let step = 0.01
+set step = 0.01
+
+* quiescent
+op
+let u0 = @iin_p[dc]
+set u0 = "$&u0"
+set x_p0 = "$&i(vread_p)"
+set x_n0 = "$&i(vread_n)"
+
+* common-mode step of the input
+let up = u0*(1 + step)
+alter iin_p dc = $&up
+alter iin_n dc = $&up
+op
+set x_pc = "$&i(vread_p)"
+set x_nc = "$&i(vread_n)"
+
+* differential step of the input
+let un = $u0*(1 - $step)
+alter iin_n dc = $&un
+op
+let x_pd = i(vread_p)
+let x_nd = i(vread_n)
+
+let u0   = $u0
+let x_p0 = $x_p0
+let x_n0 = $x_n0
+let x_pc = $x_pc
+let x_nc = $x_nc
+let cm_gain = ((x_pc + x_nc) - (x_p0 + x_n0))/(2*u0*step)
+let dm_leak = (2*u0*step)/((x_pd - x_nd) - (x_pc - x_nc))
+let state_ratio = (x_p0 + x_n0)/(2*u0)
+
+if x_p0 > 0.5*u0 & x_n0 > 0.5*u0 & x_p0 < 8*u0 & x_n0 < 8*u0
+  echo "cm_gain = $&cm_gain"
+  echo "dm_leak = $&dm_leak"
+  echo "state_ratio = $&state_ratio"
+  let state_p_na = x_p0*1e9
+  echo "state_p_na = $&state_p_na"
+else
+  echo "states out of range: $&x_p0 $&x_n0"
+end
+.endc
+.end

@@ -1,0 +1,582 @@
+# ==============================================================================
+# log_integrator.tcl    layout of the log-domain integrator cell
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# name     model           W    L    drain   gate        source  body
+set devices {
+    Minp   nfet_01v8       4    2    rail    lip         xp      xp
+    Mfbp   nfet_01v8       4    2    rail    lfp         xp      xp
+    Minjp  nfet_01v8       4    2    rail    inject      xp      xp
+    Mxp    nfet_01v8       4    2    exp     lxn         xp      xp
+    Mlp    nfet_01v8       4    2    lxp     lxp         xp      xp
+    Dxp1   nfet_01v8       4    2    xp      xp          xp      xp
+    Dxp2   nfet_01v8       4    2    xp      xp          xp      xp
+    Mxcp   nfet_01v8       4    2    dxp     casc        exp     exp
+    Mdep   nfet_01v8       4    1    xp      damp        txp     txp
+    Minn   nfet_01v8       4    2    rail    lin         xn      xn
+    Mfbn   nfet_01v8       4    2    rail    lfn         xn      xn
+    Minjn  nfet_01v8       4    2    rail    inject      xn      xn
+    Mxn    nfet_01v8       4    2    exn     lxp         xn      xn
+    Mln    nfet_01v8       4    2    lxn     lxn         xn      xn
+    Dxn1   nfet_01v8       4    2    xn      xn          xn      xn
+    Dxn2   nfet_01v8       4    2    xn      xn          xn      xn
+    Mxcn   nfet_01v8       4    2    dxn     casc        exn     exn
+    Mden   nfet_01v8       4    1    xn      damp        txn     txn
+    Mpd1p  pfet_01v8_lvt   2    20   dxp     dxp         vdda    vdda
+    Mpd2p  pfet_01v8_lvt   2    20   dxp     dxp         vdda    vdda
+    Mpmp   pfet_01v8_lvt   2    20   qxp     dxp         vdda    vdda
+    Mpcp   pfet_01v8_lvt   2    20   nxp     pcas        qxp     vdda
+    Mpd1n  pfet_01v8_lvt   2    20   dxn     dxn         vdda    vdda
+    Mpd2n  pfet_01v8_lvt   2    20   dxn     dxn         vdda    vdda
+    Mpmn   pfet_01v8_lvt   2    20   qxn     dxn         vdda    vdda
+    Mpcn   pfet_01v8_lvt   2    20   nxn     pcas        qxn     vdda
+    Mb1a   pfet_01v8_lvt   2    20   pmid    pmid        vdda    vdda
+    Mb2a   pfet_01v8_lvt   2    20   pmid    pmid        vdda    vdda
+    Mb1b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
+    Mb2b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
+    Dpl1   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
+    Dpl2   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
+    Mlsp   pfet_01v8       1    20   lxp     pbias_trim  vdda    vdda
+    Mlsn   pfet_01v8       1    20   lxn     pbias_trim  vdda    vdda
+    Mhs    pfet_01v8       1    20   half    pbias_trim  vdda    vdda
+    Dps1   pfet_01v8       1    20   vdda    vdda        vdda    vdda
+    Dps2   pfet_01v8       1    20   vdda    vdda        vdda    vdda
+    Mndp   nfet_01v8       2    4    nxp     nxp         vss     vss
+    Mnm1p  nfet_01v8       2    4    xp      nxp         vss     vss
+    Mnm2p  nfet_01v8       2    4    xp      nxp         vss     vss
+    Mnm3p  nfet_01v8       2    4    xp      nxp         vss     vss
+    Mndn   nfet_01v8       2    4    nxn     nxn         vss     vss
+    Mnm1n  nfet_01v8       2    4    xn      nxn         vss     vss
+    Mnm2n  nfet_01v8       2    4    xn      nxn         vss     vss
+    Mnm3n  nfet_01v8       2    4    xn      nxn         vss     vss
+    Dnm1   nfet_01v8       2    4    vss     vss         vss     vss
+    Dnm2   nfet_01v8       2    4    vss     vss         vss     vss
+    Msp    nfet_01v8       1    20   xp      half        vss     vss
+    Msn    nfet_01v8       1    20   xn      half        vss     vss
+    Mh1    nfet_01v8       1    20   half    half        vss     vss
+    Mh2    nfet_01v8       1    20   half    half        vss     vss
+    Mdhp   nfet_01v8       0.8  20   txp     half        vss     vss
+    Mdhn   nfet_01v8       0.8  20   txn     half        vss     vss
+    Dnh1   nfet_01v8       1    20   vss     vss         vss     vss
+    Dnh2   nfet_01v8       1    20   vss     vss         vss     vss
+    Mdp    nfet_01v8       1    20   xp      damp        vss     vss
+    Mdn    nfet_01v8       1    20   xn      damp        vss     vss
+    Mlkp   nfet_01v8       1    20   xp      nbias_trim  vss     vss
+    Mlkn   nfet_01v8       1    20   xn      nbias_trim  vss     vss
+    Mbk    nfet_01v8       1    20   pcas    nbias_trim  vss     vss
+    Mprep  nfet_01v8       0.5  4    xp      pre         vpre    vss
+    Mpren  nfet_01v8       0.5  4    xn      pre         vpre    vss
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Rows run from the capacitor array downwards. A segment is a body net and
+# its devices from left to right. A body net other than vss or vdda gets its
+# own isolated p-well in deep n-well.
+set rows {
+    { {xp {Dxp1 Mlp Minp Mfbp Minjp Mxp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
+      {txn {Mden}} {exn {Mxcn}} {xn {Dxn2 Mxn Minjn Mfbn Minn Mln Dxn1}} }
+    { {vdda {Dpl1 Mpd1p Mpmp Mpd2p Mpcp Mb1a Mb1b Mb2b Mb2a Mpcn Mpd2n Mpmn Mpd1n Dpl2}} }
+    { {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
+    { {vss {Dnm1 Mnm1p Mndp Mnm2p Mnm3p Mnm3n Mnm2n Mndn Mnm1n Dnm2}} }
+    { {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} }
+    { {vss {Mdp Mlkp Mprep Mbk Mpren Mlkn Mdn}} }
+}
+
+# Ports, in the order of the schematic
+set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
+           pbias_trim nbias_trim}
+
+# Capacitor array: core rows x columns, one ring of dummy units around it
+set cap_w     30
+set cap_l     29.2
+set cap_rows  4
+set cap_cols  11
+
+# ------------------------------------------------------------------------------
+# Rules and pitches (um)
+# ------------------------------------------------------------------------------
+
+set device_gap  1.0
+set pocket_gap  7.0
+set track_pitch 1.0
+set track_width 0.5
+set stub_width  0.3
+set pad         0.5
+set row_gap     7.0
+set trunk_pitch 1.2
+
+# Generator geometry of a one-finger MOS with a bottom gate contact, from the
+# abutment box: top of the diffusion, centre of the gate contact, drain and
+# source strips beside the gate
+set diff_below_top  0.475
+set gate_above_bot  0.51
+set strip_beyond_l  0.145
+
+# Deep n-well pocket: n-well ring over the edge, n-tap ring inside it
+set nwell_out   0.5
+set nwell_in    1.6
+set ntap_at     0.55
+set pocket_edge 2.4
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+proc u {x} { return [expr {round($x * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] \
+        [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Cuts are painted last, so that no later metal covers them
+set cuts {}
+set metal_of {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4}
+set cut_of   {li {viali 0.17} m1 {via1 0.26} m2 {via2 0.30} m3 {via3 0.32}}
+set level    {li 0 m1 1 m2 2 m3 3 m4 4}
+
+proc stack {x y from to} {
+    global cuts metal_of cut_of level pad
+    set names {li m1 m2 m3 m4}
+    for {set i [dict get $level $from]} {$i <= [dict get $level $to]} {incr i} {
+        set name [lindex $names $i]
+        square [dict get $metal_of $name] $x $y $pad
+        if {$i < [dict get $level $to]} {
+            lappend cuts [list {*}[dict get $cut_of $name] $x $y]
+        }
+    }
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach cut $cuts {
+        lassign $cut layer size x y
+        square $layer $x $y $size
+    }
+    set cuts {}
+}
+
+
+proc wire {layer x1 y1 x2 y2 width} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Start
+# ------------------------------------------------------------------------------
+
+drc off
+snap internal
+file mkdir build/layout
+cd build/layout
+cellname rename (UNNAMED) log_integrator
+load log_integrator
+
+foreach {name model w l drain gate source body} $devices {
+    dict set device $name [dict create model $model w $w l $l \
+        drain $drain gate $gate source $source body $body]
+}
+
+# ------------------------------------------------------------------------------
+# Generated cells
+# ------------------------------------------------------------------------------
+
+# Each size is generated once, far off, measured, and copied into place later
+set generated {}
+proc generate {kind params} {
+    global generated
+    set key [list $kind {*}$params]
+    if {![dict exists $generated $key]} {
+        set name "probe[dict size $generated]"
+        box [u -5000] [u -5000] [u -5000] [u -5000]
+        magic::gencell sky130::$kind $name {*}$params
+        lassign [instance list abutment $name] x1 y1 x2 y2
+        dict set generated $key [list [instance list celldef $name] \
+            [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
+        select cell $name
+        delete
+    }
+    return [dict get $generated $key]
+}
+
+proc place {kind params x y} {
+    set cell [lindex [generate $kind $params] 0]
+    box [u $x] [u $y] [u $x] [u $y]
+    getcell $cell
+}
+
+proc mos_params {d} {
+    return [list w [dict get $d w] l [dict get $d l] nf 1 m 1 guard 1 topc 0 botc 1]
+}
+
+# ------------------------------------------------------------------------------
+# Device rows, horizontal placement
+# ------------------------------------------------------------------------------
+
+# Each row keeps its devices (name, left edge), its wells, its terminals
+# (net, x, height above the row's centre line) and its half heights.
+set row_data {}
+foreach row $rows {
+    set height 0
+    set has_pocket 0
+    foreach segment $row {
+        lassign $segment body names
+        if {$body ni {vss vdda}} { set has_pocket 1 }
+        foreach name $names {
+            set d [dict get $device $name]
+            lassign [generate sky130_fd_pr__[dict get $d model] [mos_params $d]] cell dw dh
+            set height [expr {max($height, $dh)}]
+        }
+    }
+    set half [expr {$height / 2.0}]
+    set margin [expr {$has_pocket ? $pocket_edge + $nwell_out : 0.3}]
+
+    set x 0.0
+    set placed {}
+    set ups {}
+    set downs {}
+    set pockets {}
+    set nwells {}
+    foreach segment $row {
+        lassign $segment body names
+        set isolated [expr {$body ni {vss vdda}}]
+        if {$isolated} { set x [expr {$x + $pocket_edge}] }
+        set x_first $x
+        foreach name $names {
+            set d [dict get $device $name]
+            if {[dict get $d body] ne $body} {
+                error "$name has body [dict get $d body] but sits in the $body segment"
+            }
+            lassign [generate sky130_fd_pr__[dict get $d model] [mos_params $d]] cell dw dh
+            set xc [expr {$x + $dw / 2.0}]
+            set top [expr {$dh / 2.0}]
+            set strip [expr {[dict get $d l] / 2.0 + $strip_beyond_l}]
+            set y_sd [expr {$top - $diff_below_top - 0.25}]
+            lappend placed [list $name $x [expr {-$dh / 2.0}]]
+
+            # source left, drain right, body on the top of the guard ring
+            lappend ups [list [dict get $d source] [expr {$xc - $strip}] $y_sd m1]
+            lappend ups [list [dict get $d drain] [expr {$xc + $strip}] $y_sd m1]
+            lappend ups [list $body $xc $top li]
+            lappend downs [list [dict get $d gate] $xc [expr {-$top + $gate_above_bot}] m1]
+
+            set x_last [expr {$x + $dw}]
+            set x [expr {$x_last + $device_gap}]
+        }
+
+        if {$isolated} {
+            set pocket [list [expr {$x_first - $pocket_edge}] [expr {-$half - $pocket_edge}] \
+                [expr {$x_last + $pocket_edge}] [expr {$half + $pocket_edge}]]
+            lappend pockets $pocket
+            lappend ups [list vdda [expr {[lindex $pocket 0] + $ntap_at}] \
+                [expr {[lindex $pocket 3] - $ntap_at}] li]
+            set x [expr {$x_last + $pocket_edge + $pocket_gap}]
+        } else {
+            if {$body eq "vdda"} {
+                lappend nwells [list [expr {$x_first - 0.3}] [expr {-$half - 0.3}] \
+                    [expr {$x_last + 0.3}] [expr {$half + 0.3}]]
+            }
+            set x [expr {$x_last + $pocket_gap}]
+        }
+    }
+    lappend row_data [dict create placed $placed ups $ups downs $downs \
+        pockets $pockets nwells $nwells extent [expr {$half + $margin}] width $x]
+}
+
+# ------------------------------------------------------------------------------
+# Trunks, one vertical metal2 line per net left of the rows
+# ------------------------------------------------------------------------------
+
+# xp first for the left capacitor bus, vss under the capacitor plate
+set nets {xp vdda xn vss}
+foreach data $row_data {
+    foreach terminal [concat [dict get $data ups] [dict get $data downs]] {
+        set net [lindex $terminal 0]
+        if {$net ni $nets} { lappend nets $net }
+    }
+}
+foreach net $ports {
+    if {$net ni $nets} { error "port $net has no device" }
+}
+set trunk_left [expr {-2.0 - [llength $nets] * $trunk_pitch}]
+set index 0
+foreach net $nets {
+    dict set trunk_x $net [expr {$trunk_left + $index * $trunk_pitch}]
+    incr index
+}
+
+# ------------------------------------------------------------------------------
+# Vertical placement and channels
+# ------------------------------------------------------------------------------
+
+# Channel k lies above row k. Its upper part takes the gates of row k-1, its
+# lower part the drains, sources and bodies of row k.
+proc channel_nets {terminals} {
+    set result {}
+    foreach terminal $terminals {
+        set net [lindex $terminal 0]
+        if {$net ni $result} { lappend result $net }
+    }
+    return [lsort $result]
+}
+
+set tracks {}
+set y 0.0
+set n_rows [llength $row_data]
+for {set k 0} {$k <= $n_rows} {incr k} {
+    set upper {}
+    set lower {}
+    if {$k > 0} { set upper [dict get [lindex $row_data [expr {$k - 1}]] downs] }
+    if {$k < $n_rows} { set lower [dict get [lindex $row_data $k] ups] }
+    set upper_nets [channel_nets $upper]
+    set lower_nets [channel_nets $lower]
+
+    set y [expr {$y - 1.0}]
+    set y_upper {}
+    foreach net $upper_nets {
+        dict set y_upper $net $y
+        set y [expr {$y - $track_pitch}]
+    }
+    set y [expr {$y - 0.5}]
+    set y_lower {}
+    foreach net $lower_nets {
+        dict set y_lower $net $y
+        set y [expr {$y - $track_pitch}]
+    }
+    lappend tracks [list $upper $y_upper $lower $y_lower]
+
+    if {$k < $n_rows} {
+        set extent [dict get [lindex $row_data $k] extent]
+        set y_centre [expr {$y - 0.5 - $extent}]
+        if {$k > 0} {
+            set above [dict get [lindex $row_data [expr {$k - 1}]] centre]
+            set above_extent [dict get [lindex $row_data [expr {$k - 1}]] extent]
+            set lowest [expr {$above - $above_extent - $row_gap - $extent}]
+            set y_centre [expr {min($y_centre, $lowest)}]
+        }
+        lset row_data $k [dict replace [lindex $row_data $k] centre $y_centre]
+        set y [expr {$y_centre - $extent}]
+    }
+}
+set y_bottom $y
+
+# ------------------------------------------------------------------------------
+# Devices, wells and stubs
+# ------------------------------------------------------------------------------
+
+proc frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+set k 0
+foreach data $row_data {
+    set centre [dict get $data centre]
+    foreach item [dict get $data placed] {
+        lassign $item name x y
+        set d [dict get $device $name]
+        place sky130_fd_pr__[dict get $d model] [mos_params $d] $x [expr {$centre + $y}]
+    }
+
+    # wells go in before the pads, which they must not cover
+    foreach well [dict get $data nwells] {
+        lassign $well x1 y1 x2 y2
+        rect nwell $x1 [expr {$centre + $y1}] $x2 [expr {$centre + $y2}]
+    }
+    foreach pocket [dict get $data pockets] {
+        lassign $pocket x1 y1 x2 y2
+        set y1 [expr {$centre + $y1}]
+        set y2 [expr {$centre + $y2}]
+        rect pwell [expr {$x1 + $nwell_in}] [expr {$y1 + $nwell_in}] \
+                   [expr {$x2 - $nwell_in}] [expr {$y2 - $nwell_in}]
+        frame nwell [expr {$x1 - $nwell_out}] [expr {$y1 - $nwell_out}] \
+                    [expr {$x2 + $nwell_out}] [expr {$y2 + $nwell_out}] \
+                    [expr {$nwell_out + $nwell_in}]
+        rect dnwell $x1 $y1 $x2 $y2
+        set t [expr {$ntap_at - 0.265}]
+        frame nsubdiff [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}] 0.53
+        set t [expr {$ntap_at - 0.165}]
+        frame li [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}] 0.33
+        set t [expr {$ntap_at - 0.085}]
+        frame nsubdiffcont [expr {$x1 + $t}] [expr {$y1 + $t}] [expr {$x2 - $t}] [expr {$y2 - $t}] 0.17
+    }
+
+    lassign [lindex $tracks $k] - - lower y_lower
+    foreach terminal $lower {
+        lassign $terminal net x dy from
+        set y0 [expr {$centre + $dy}]
+        set y1 [dict get $y_lower $net]
+        stack $x $y0 $from m2
+        wire m2 $x $y0 $x $y1 $stub_width
+        stack $x $y1 m2 m3
+        dict lappend track_ends [list $k lower $net] $x
+    }
+    lassign [lindex $tracks [expr {$k + 1}]] upper y_upper
+    foreach terminal $upper {
+        lassign $terminal net x dy from
+        set y0 [expr {$centre + $dy}]
+        set y1 [dict get $y_upper $net]
+        stack $x $y0 $from m2
+        wire m2 $x $y0 $x $y1 $stub_width
+        stack $x $y1 m2 m3
+        dict lappend track_ends [list [expr {$k + 1}] upper $net] $x
+    }
+    incr k
+}
+
+# ------------------------------------------------------------------------------
+# Tracks and trunks
+# ------------------------------------------------------------------------------
+
+set y_interface 5.0
+set trunk_low {}
+foreach {key xs} $track_ends {
+    lassign $key k part net
+    lassign [lindex $tracks $k] - y_upper - y_lower
+    set y [dict get [expr {$part eq "upper" ? $y_upper : $y_lower}] $net]
+    set x0 [dict get $trunk_x $net]
+    wire m3 [expr {$x0 - 0.25}] $y [expr {max(0.0, [tcl::mathfunc::max {*}$xs]) + 0.25}] $y $track_width
+    stack $x0 $y m2 m3
+    if {![dict exists $trunk_low $net] || $y < [dict get $trunk_low $net]} {
+        dict set trunk_low $net $y
+    }
+}
+
+# every trunk reaches the interface strip under the capacitor array
+set trunk_top {xp 2.0 xn 4.0 vss 7.0}
+foreach net $nets {
+    set x0 [dict get $trunk_x $net]
+    set top [expr {[dict exists $trunk_top $net] ? [dict get $trunk_top $net] : $y_interface}]
+    dict set trunk_top $net $top
+    wire m2 $x0 [expr {[dict get $trunk_low $net] - 0.25}] $x0 [expr {$top + 0.25}] $pad
+}
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+
+# Units of xp (A) and xn (B) alternate, and the pattern maps onto itself under
+# a half turn, so both arrays share one centroid. Units of A connect upwards
+# and units of B downwards, each to a metal4 track in the gap beside its row.
+proc unit_of {r c rows cols} {
+    set mid [expr {$cols / 2}]
+    if {$cols % 2 == 1 && $c == $mid} {
+        return [expr {min($r, $rows - 1 - $r) % 2 == 0 ? "A" : "B"}]
+    }
+    if {$c > ($cols - 1) / 2.0} {
+        return [unit_of [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}] $rows $cols]
+    }
+    return [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
+}
+
+set cap_params [list w $cap_w l $cap_l nx 1 ny 1]
+lassign [generate sky130_fd_pr__cap_mim_m3_1 $cap_params] - unit_w unit_h
+set pitch_x [expr {$unit_w + 2.0}]
+set pitch_y [expr {$unit_h + 3.6}]
+set x_xp [dict get $trunk_x xp]
+set x_xn [dict get $trunk_x xn]
+set array_x [expr {$x_xp + 2.0}]
+set array_y 8.0
+set grid_rows [expr {$cap_rows + 2}]
+set grid_cols [expr {$cap_cols + 2}]
+
+proc unit_box {gi gj} {
+    global array_x array_y pitch_x pitch_y grid_rows unit_w unit_h
+    set x [expr {$array_x + $gj * $pitch_x}]
+    set y [expr {$array_y + ($grid_rows - 1 - $gi) * $pitch_y}]
+    return [list $x $y [expr {$x + $unit_w}] [expr {$y + $unit_h}]]
+}
+
+set count {A 0 B 0}
+for {set gi 0} {$gi < $grid_rows} {incr gi} {
+    for {set gj 0} {$gj < $grid_cols} {incr gj} {
+        lassign [unit_box $gi $gj] x1 y1 x2 y2
+        place sky130_fd_pr__cap_mim_m3_1 $cap_params $x1 $y1
+        set xc [expr {($x1 + $x2) / 2.0}]
+        set r [expr {$gi - 1}]
+        set c [expr {$gj - 1}]
+        if {$r < 0 || $r >= $cap_rows || $c < 0 || $c >= $cap_cols} {
+            # dummy: top plate bridged to its own bottom plate contact
+            rect m4 [expr {$x2 - 1.0}] [expr {($y1 + $y2) / 2.0 - 3.0}] \
+                    [expr {$x2 + 1.2}] [expr {($y1 + $y2) / 2.0 + 3.0}]
+            continue
+        }
+        set side [unit_of $r $c $cap_rows $cap_cols]
+        dict incr count $side
+        if {$side eq "A"} {
+            rect m4 [expr {$xc - 2.0}] [expr {$y2 - 1.0}] [expr {$xc + 2.0}] [expr {$y2 + 1.6}]
+        } else {
+            rect m4 [expr {$xc - 2.0}] [expr {$y1 + 1.0}] [expr {$xc + 2.0}] [expr {$y1 - 1.6}]
+        }
+    }
+}
+if {[dict get $count A] != [dict get $count B]} { error "unequal capacitor arrays: $count" }
+
+# tracks: A above each core row to the left bus, B below it to the right bus
+lassign [unit_box 0 [expr {$grid_cols - 1}]] - - x_last_right y_top
+lassign [unit_box 0 $cap_cols] - - x_core_right -
+lassign [unit_box 0 1] x_core_left - - -
+set x_xn_bus [expr {$x_last_right + 2.5}]
+set y_a_top 0
+set y_b_top 0
+for {set r 0} {$r < $cap_rows} {incr r} {
+    lassign [unit_box [expr {$r + 1}] 0] - y1 - y2
+    set ya [expr {$y2 + 1.0}]
+    set yb [expr {$y1 - 1.0}]
+    wire m4 [expr {$x_xp - 0.5}] $ya $x_core_right $ya 1.2
+    wire m4 $x_core_left $yb [expr {$x_xn_bus + 0.5}] $yb 1.2
+    set y_a_top [expr {max($y_a_top, $ya)}]
+    set y_b_top [expr {max($y_b_top, $yb)}]
+}
+wire m4 $x_xp [dict get $trunk_top xp] $x_xp [expr {$y_a_top + 0.6}] 1.0
+wire m4 $x_xn_bus [expr {[dict get $trunk_top xn] - 0.5}] $x_xn_bus [expr {$y_b_top + 0.6}] 1.0
+wire m4 [expr {$x_xn - 0.5}] [dict get $trunk_top xn] [expr {$x_xn_bus + 0.5}] [dict get $trunk_top xn] 1.0
+stack $x_xp [dict get $trunk_top xp] m2 m4
+stack $x_xn [dict get $trunk_top xn] m2 m4
+
+# bottom plates of every unit on one metal3 sheet, tied to vss
+rect m3 [expr {$x_xp + 1.0}] 6.0 [expr {$x_last_right + 2.0}] [expr {$y_top + 1.0}]
+stack [dict get $trunk_x vss] [dict get $trunk_top vss] m2 m3
+
+# ------------------------------------------------------------------------------
+# Ports and output
+# ------------------------------------------------------------------------------
+
+paint_cuts
+
+set index 1
+foreach net $ports {
+    set x0 [dict get $trunk_x $net]
+    set top [dict get $trunk_top $net]
+    box [u [expr {$x0 - 0.25}]] [u [expr {$top - 1.0}]] [u [expr {$x0 + 0.25}]] [u [expr {$top + 0.25}]]
+    label $net c metal2
+    port make $index
+    incr index
+}
+
+select top cell
+puts "log_integrator: [llength $nets] nets, bounding box [box size]"
+save log_integrator
+writeall force
+gds write log_integrator.gds
+quit -noprompt
