@@ -55,14 +55,15 @@ open items of the project are listed in `signoff/pending`.
 
 ## 2. Use
 
-The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng), xschem, Icarus Verilog, the
-SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool. Only a `signoff run` whose last line
+The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng), xschem, Icarus Verilog, Magic,
+the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list in `signoff/pending`.
 
 ```
-make all     # netlists every schematic and compiles the sequencer
-make test    # own tests of the bench measurements, then signoff run on every configuration
+make all         # netlists every schematic, compiles the sequencer and draws the integrator
+make test        # own tests of the bench measurements, then signoff run on every configuration
+make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
 ```
 
 The supplies must ramp with PD high, because the sequencer has no reset but PD.
@@ -74,6 +75,8 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
+| `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
+| `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/` |
 | `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | own tests (`cases/`) and planted faults (`faults/`) |
