@@ -80,13 +80,12 @@ set devices {
 # its devices from left to right. A body net other than vss or vdda gets its
 # own isolated p-well in deep n-well.
 set rows {
-    { {xp {Dxp1 Mlp Minp Mfbp Minjp Mxp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
-      {txn {Mden}} {exn {Mxcn}} {xn {Dxn2 Mxn Minjn Mfbn Minn Mln Dxn1}} }
+    { {vss {Dnm1 Mnm1p Mndp Mnm2p Mnm3p Mnm3n Mnm2n Mndn Mnm1n Dnm2}}
+      {xp {Dxp1 Mlp Minp Mfbp Minjp Mxp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
+      {txn {Mden}} {exn {Mxcn}} {xn {Dxn2 Mxn Minjn Mfbn Minn Mln Dxn1}}
+      {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
     { {vdda {Dpl1 Mpd1p Mpmp Mpd2p Mpcp Mb1a Mb1b Mb2b Mb2a Mpcn Mpd2n Mpmn Mpd1n Dpl2}} }
-    { {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
-    { {vss {Dnm1 Mnm1p Mndp Mnm2p Mnm3p Mnm3n Mnm2n Mndn Mnm1n Dnm2}} }
-    { {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} }
-    { {vss {Mdp Mlkp Mprep Mbk Mpren Mlkn Mdn}} }
+    { {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} {vss {Mdp Mlkp Mprep Mbk Mpren Mlkn Mdn}} }
 }
 
 # Ports, in the order of the schematic
