@@ -113,9 +113,10 @@ set trunk_pitch 1.2
 
 # Generator geometry of a one-finger MOS with a bottom gate contact, from the
 # abutment box: top of the diffusion, centre of the gate contact, drain and
-# source strips beside the gate
+# source strips beside the gate. The gate via sits 0.15 um below the contact,
+# so that its pad clears the drain and source strips of a short gate.
 set diff_below_top  0.475
-set gate_above_bot  0.51
+set gate_above_bot  0.36
 set strip_beyond_l  0.145
 
 # Deep n-well pocket: n-well ring over the edge, n-tap ring inside it
