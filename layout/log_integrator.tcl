@@ -489,7 +489,10 @@ proc unit_of {r c rows cols} {
     return [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
 }
 
-set cap_params [list w $cap_w l $cap_l nx 1 ny 1]
+# The top plate contact is a strip down the middle of each unit (ccov 10).
+# Magic counts metal4 over the plate as wiring to the bottom plate, which a
+# full contact turns into 77 fF on every unit, 4.3% more than the kit model.
+set cap_params [list w $cap_w l $cap_l nx 1 ny 1 ccov 10]
 lassign [generate sky130_fd_pr__cap_mim_m3_1 $cap_params] - unit_w unit_h
 set pitch_x [expr {$unit_w + 2.0}]
 set pitch_y [expr {$unit_h + 3.6}]
@@ -517,16 +520,16 @@ for {set gi 0} {$gi < $grid_rows} {incr gi} {
         set c [expr {$gj - 1}]
         if {$r < 0 || $r >= $cap_rows || $c < 0 || $c >= $cap_cols} {
             # dummy: top plate bridged to its own bottom plate contact
-            rect m4 [expr {$x2 - 1.0}] [expr {($y1 + $y2) / 2.0 - 3.0}] \
-                    [expr {$x2 + 1.2}] [expr {($y1 + $y2) / 2.0 + 3.0}]
+            rect m4 [expr {$xc - 1.0}] [expr {($y1 + $y2) / 2.0 - 1.0}] \
+                    [expr {$x2 + 1.2}] [expr {($y1 + $y2) / 2.0 + 1.0}]
             continue
         }
         set side [unit_of $r $c $cap_rows $cap_cols]
         dict incr count $side
         if {$side eq "A"} {
-            rect m4 [expr {$xc - 2.0}] [expr {$y2 - 1.0}] [expr {$xc + 2.0}] [expr {$y2 + 1.6}]
+            rect m4 [expr {$xc - 1.0}] [expr {$y2 - 1.0}] [expr {$xc + 1.0}] [expr {$y2 + 1.2}]
         } else {
-            rect m4 [expr {$xc - 2.0}] [expr {$y1 + 1.0}] [expr {$xc + 2.0}] [expr {$y1 - 1.6}]
+            rect m4 [expr {$xc - 1.0}] [expr {$y1 + 1.0}] [expr {$xc + 1.0}] [expr {$y1 - 1.2}]
         }
     }
 }
@@ -541,15 +544,15 @@ set y_a_top 0
 set y_b_top 0
 for {set r 0} {$r < $cap_rows} {incr r} {
     lassign [unit_box [expr {$r + 1}] 0] - y1 - y2
-    set ya [expr {$y2 + 1.0}]
-    set yb [expr {$y1 - 1.0}]
-    wire m4 [expr {$x_xp - 0.5}] $ya $x_core_right $ya 1.2
-    wire m4 $x_core_left $yb [expr {$x_xn_bus + 0.5}] $yb 1.2
+    set ya [expr {$y2 + 0.8}]
+    set yb [expr {$y1 - 0.8}]
+    wire m4 [expr {$x_xp - 0.5}] $ya $x_core_right $ya 0.8
+    wire m4 $x_core_left $yb [expr {$x_xn_bus + 0.5}] $yb 0.8
     set y_a_top [expr {max($y_a_top, $ya)}]
     set y_b_top [expr {max($y_b_top, $yb)}]
 }
-wire m4 $x_xp [dict get $trunk_top xp] $x_xp [expr {$y_a_top + 0.6}] 1.0
-wire m4 $x_xn_bus [expr {[dict get $trunk_top xn] - 0.5}] $x_xn_bus [expr {$y_b_top + 0.6}] 1.0
+wire m4 $x_xp [dict get $trunk_top xp] $x_xp [expr {$y_a_top + 0.4}] 1.0
+wire m4 $x_xn_bus [expr {[dict get $trunk_top xn] - 0.5}] $x_xn_bus [expr {$y_b_top + 0.4}] 1.0
 wire m4 [expr {$x_xn - 0.5}] [dict get $trunk_top xn] [expr {$x_xn_bus + 0.5}] [dict get $trunk_top xn] 1.0
 stack $x_xp [dict get $trunk_top xp] m2 m4
 stack $x_xn [dict get $trunk_top xn] m2 m4
