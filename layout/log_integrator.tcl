@@ -329,13 +329,18 @@ foreach net $nets {
 
 # Channel k lies above row k. Its upper part takes the gates of row k-1, its
 # lower part the drains, sources and bodies of row k.
+# Tracks follow the order of the trunks, which keeps xp and xn apart.
 proc channel_nets {terminals} {
+    global nets
     set result {}
     foreach terminal $terminals {
         set net [lindex $terminal 0]
         if {$net ni $result} { lappend result $net }
     }
-    return [lsort $result]
+    return [lsort -command {apply {{a b} {
+        global nets
+        expr {[lsearch $nets $a] - [lsearch $nets $b]}
+    }}} $result]
 }
 
 set tracks {}
