@@ -78,9 +78,10 @@ set devices {
 
 # Rows run from the capacitor array downwards. A segment is a body net and
 # its devices from left to right. A body net other than vss or vdda gets its
-# own isolated p-well in deep n-well.
+# own isolated p-well in deep n-well. In the E- sink mirror the three output
+# units of each side average to the place of their diode.
 set rows {
-    { {vss {Dnm1 Mnm1p Mndp Mnm2p Mnm3p Mnm3n Mnm2n Mndn Mnm1n Dnm2}}
+    { {vss {Dnm1 Mnm1p Mnm1n Mnm2p Mndp Mndn Mnm2n Mnm3n Mnm3p Dnm2}}
       {xp {Dxp1 Mlp Minp Mfbp Minjp Mxp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
       {txn {Mden}} {exn {Mxcn}} {xn {Dxn2 Mxn Minjn Mfbn Minn Mln Dxn1}}
       {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
