@@ -5,10 +5,12 @@ integrator_cell: common-mode gain and differential leak of the drawn integrator 
 
 * The same measurement as the integrator bench, with the integrator as the only
 * block of the project. Bias lines come from unit diodes fed with the unit
-* currents that the bias mirror delivers at tt, and the drain rail, cascode and
-* injection lines from kit-device copies of the replica's branches.
+* currents of the bias mirror, and the drain rail, cascode and injection lines
+* from kit-device copies of the replica's branches. The unit currents follow
+* the square of the absolute temperature, as the reference's do within 2% at
+* tt, slow and fast.
 
-.param state_u=26n
+.param state_u=26n ac_p=1 ac_n=-1
 .param unit_trim=8.3n
 .param unit_fixed=13.2n
 .param mos_ad=0.29 mos_pd=2.58
@@ -24,16 +26,16 @@ vvpre vpre_a 0 0
 
 xptrim pbias_trim pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-iptrim pbias_trim 0 {unit_trim}
+biptrim pbias_trim 0 i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
 xntrim nbias_trim nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-intrim vdda nbias_trim {unit_trim}
+bintrim vdda nbias_trim i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
 xpfixed pbias_fixed pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-ipfixed pbias_fixed 0 {unit_fixed}
+bipfixed pbias_fixed 0 i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
 xnfixed nbias_fixed nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-infixed vdda nbias_fixed {unit_fixed}
+binfixed vdda nbias_fixed i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
 
 * ------------------------------------------------------------------------------
 * Injection, cascode and drain rail, as in the replica
@@ -90,8 +92,8 @@ xlift lift lift node node lift_n
 xsink node nbias vss vss unit_n
 .ends state_lift
 
-iin_p  0 u_p  dc {state_u}
-iin_n  0 u_n  dc {state_u}
+iin_p  0 u_p  dc {state_u} ac {ac_p}
+iin_n  0 u_n  dc {state_u} ac {ac_n}
 ifb_p  0 y_n  dc {state_u}
 ifb_n  0 y_p  dc {state_u}
 xinput_p    vdda 0 u_p lu_p pbias_trim nbias_trim state_lift
@@ -104,7 +106,7 @@ xfeedback_n vdda 0 y_p ly_p pbias_trim nbias_trim state_lift
 * ------------------------------------------------------------------------------
 
 xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
-+    pbias_trim nbias_trim log_integrator
++    pbias_trim nbias_trim la_p la_n la_n la_p log_integrator
 
 * ------------------------------------------------------------------------------
 * State readout, expander devices into a held drain
@@ -120,48 +122,44 @@ vdrain  drain 0 0.9
 
 .control
 set num_threads=1
-let step = 0.01
-set step = 0.01
 
-* quiescent
+* quiescent states
 op
-let u0 = @iin_p[dc]
-set u0 = "$&u0"
-set x_p0 = "$&i(vread_p)"
-set x_n0 = "$&i(vread_n)"
-
-* common-mode step of the input
-let up = u0*(1 + step)
-alter iin_p dc = $&up
-alter iin_n dc = $&up
-op
-set x_pc = "$&i(vread_p)"
-set x_nc = "$&i(vread_n)"
-
-* differential step of the input
-let un = $u0*(1 - $step)
-alter iin_n dc = $&un
-op
-let x_pd = i(vread_p)
-let x_nd = i(vread_n)
-
-let u0   = $u0
-let x_p0 = $x_p0
-let x_n0 = $x_n0
-let x_pc = $x_pc
-let x_nc = $x_nc
-let cm_gain = ((x_pc + x_nc) - (x_p0 + x_n0))/(2*u0*step)
-let dm_leak = (2*u0*step)/((x_pd - x_nd) - (x_pc - x_nc))
+let u0          = @iin_p[dc]
+let x_p0        = i(vread_p)
+let x_n0        = i(vread_n)
 let state_ratio = (x_p0 + x_n0)/(2*u0)
-
+let state_p_na  = x_p0*1e9
+let state_n_na  = x_n0*1e9
+set state_ratio = "$&state_ratio"
+set state_p_na  = "$&state_p_na"
+set state_n_na  = "$&state_n_na"
+set state_ok = 0
 if x_p0 > 0.5*u0 & x_n0 > 0.5*u0 & x_p0 < 8*u0 & x_n0 < 8*u0
-  echo "cm_gain = $&cm_gain"
-  echo "dm_leak = $&dm_leak"
-  echo "state_ratio = $&state_ratio"
-  let state_p_na = x_p0*1e9
-  echo "state_p_na = $&state_p_na"
+  set state_ok = 1
+end
+
+* The integrator is nearly lossless for a differential input, so its DC
+* weights are read from a linear run at 10 mHz, where its capacitors carry
+* less than 1e-4 of a unit weight.
+ac lin 1 10m 10m
+let dm_leak = 2/real(i(vread_p) - i(vread_n))
+set dm_leak = "$&dm_leak"
+
+alterparam ac_n=1
+reset
+ac lin 1 10m 10m
+let cm_gain = real(i(vread_p) + i(vread_n))/2
+set cm_gain = "$&cm_gain"
+
+if $state_ok
+  echo "cm_gain = $cm_gain"
+  echo "dm_leak = $dm_leak"
+  echo "state_ratio = $state_ratio"
+  echo "state_p_na = $state_p_na"
+  echo "state_n_na = $state_n_na"
 else
-  echo "states out of range: $&x_p0 $&x_n0"
+  echo "states out of range: $state_p_na $state_n_na nA"
 end
 .endc
 .end

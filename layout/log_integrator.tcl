@@ -12,7 +12,9 @@ set devices {
     Mfbp   nfet_01v8       4    2    rail    lfp         xp      xp
     Minjp  nfet_01v8       4    2    rail    inject      xp      xp
     Mxp    nfet_01v8       4    2    exp     lxn         xp      xp
+    Mx2p   nfet_01v8       4    2    exp     ex2p        xp      xp
     Mlp    nfet_01v8       4    2    lxp     lxp         xp      xp
+    Ml2p   nfet_01v8       4    2    lx2p    lx2p        xp      xp
     Dxp1   nfet_01v8       4    2    xp      xp          xp      xp
     Dxp2   nfet_01v8       4    2    xp      xp          xp      xp
     Mxcp   nfet_01v8       4    2    dxp     casc        exp     exp
@@ -21,40 +23,56 @@ set devices {
     Mfbn   nfet_01v8       4    2    rail    lfn         xn      xn
     Minjn  nfet_01v8       4    2    rail    inject      xn      xn
     Mxn    nfet_01v8       4    2    exn     lxp         xn      xn
+    Mx2n   nfet_01v8       4    2    exn     ex2n        xn      xn
     Mln    nfet_01v8       4    2    lxn     lxn         xn      xn
+    Ml2n   nfet_01v8       4    2    lx2n    lx2n        xn      xn
     Dxn1   nfet_01v8       4    2    xn      xn          xn      xn
     Dxn2   nfet_01v8       4    2    xn      xn          xn      xn
     Mxcn   nfet_01v8       4    2    dxn     casc        exn     exn
     Mden   nfet_01v8       4    1    xn      damp        txn     txn
-    Mpd1p  pfet_01v8_lvt   2    20   dxp     dxp         vdda    vdda
-    Mpd2p  pfet_01v8_lvt   2    20   dxp     dxp         vdda    vdda
+
+    Mpd1p  pfet_01v8_lvt   2    20   pdxp    dxp         vdda    vdda
+    Mpd2p  pfet_01v8_lvt   2    20   pdxp    dxp         vdda    vdda
     Mpmp   pfet_01v8_lvt   2    20   qxp     dxp         vdda    vdda
+    Mpdc1p pfet_01v8_lvt   2    20   dxp     pcas        pdxp    vdda
+    Mpdc2p pfet_01v8_lvt   2    20   dxp     pcas        pdxp    vdda
     Mpcp   pfet_01v8_lvt   2    20   nxp     pcas        qxp     vdda
-    Mpd1n  pfet_01v8_lvt   2    20   dxn     dxn         vdda    vdda
-    Mpd2n  pfet_01v8_lvt   2    20   dxn     dxn         vdda    vdda
+    Mpd1n  pfet_01v8_lvt   2    20   pdxn    dxn         vdda    vdda
+    Mpd2n  pfet_01v8_lvt   2    20   pdxn    dxn         vdda    vdda
     Mpmn   pfet_01v8_lvt   2    20   qxn     dxn         vdda    vdda
+    Mpdc1n pfet_01v8_lvt   2    20   dxn     pcas        pdxn    vdda
+    Mpdc2n pfet_01v8_lvt   2    20   dxn     pcas        pdxn    vdda
     Mpcn   pfet_01v8_lvt   2    20   nxn     pcas        qxn     vdda
-    Mb1a   pfet_01v8_lvt   2    20   pmid    pmid        vdda    vdda
-    Mb2a   pfet_01v8_lvt   2    20   pmid    pmid        vdda    vdda
-    Mb1b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
-    Mb2b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
     Dpl1   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
     Dpl2   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
+    Mb1a   pfet_01v8_lvt   2    2    pmid    pmid        vdda    vdda
+    Mb2a   pfet_01v8_lvt   2    2    pmid    pmid        vdda    vdda
+    Mb1b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
+    Mb2b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
     Mlsp   pfet_01v8       1    20   lxp     pbias_trim  vdda    vdda
     Mlsn   pfet_01v8       1    20   lxn     pbias_trim  vdda    vdda
     Mhs    pfet_01v8       1    20   half    pbias_trim  vdda    vdda
     Dps1   pfet_01v8       1    20   vdda    vdda        vdda    vdda
     Dps2   pfet_01v8       1    20   vdda    vdda        vdda    vdda
-    Mndp   nfet_01v8       2    4    nxp     nxp         vss     vss
-    Mnm1p  nfet_01v8       2    4    xp      nxp         vss     vss
-    Mnm2p  nfet_01v8       2    4    xp      nxp         vss     vss
-    Mnm3p  nfet_01v8       2    4    xp      nxp         vss     vss
-    Mndn   nfet_01v8       2    4    nxn     nxn         vss     vss
-    Mnm1n  nfet_01v8       2    4    xn      nxn         vss     vss
-    Mnm2n  nfet_01v8       2    4    xn      nxn         vss     vss
-    Mnm3n  nfet_01v8       2    4    xn      nxn         vss     vss
+
+    Mndp   nfet_01v8       2    4    ndxp    nxp         vss     vss
+    Mnm1p  nfet_01v8       2    4    no1xp   nxp         vss     vss
+    Mnm2p  nfet_01v8       2    4    no2xp   nxp         vss     vss
+    Mnm3p  nfet_01v8       2    4    no3xp   nxp         vss     vss
+    Mndn   nfet_01v8       2    4    ndxn    nxn         vss     vss
+    Mnm1n  nfet_01v8       2    4    no1xn   nxn         vss     vss
+    Mnm2n  nfet_01v8       2    4    no2xn   nxn         vss     vss
+    Mnm3n  nfet_01v8       2    4    no3xn   nxn         vss     vss
     Dnm1   nfet_01v8       2    4    vss     vss         vss     vss
     Dnm2   nfet_01v8       2    4    vss     vss         vss     vss
+    Mndcp  nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
+    Mnc1p  nfet_01v8       4    1    xp      nbias_trim  no1xp   vss
+    Mnc2p  nfet_01v8       4    1    xp      nbias_trim  no2xp   vss
+    Mnc3p  nfet_01v8       4    1    xp      nbias_trim  no3xp   vss
+    Mndcn  nfet_01v8       4    1    nxn     nbias_trim  ndxn    vss
+    Mnc1n  nfet_01v8       4    1    xn      nbias_trim  no1xn   vss
+    Mnc2n  nfet_01v8       4    1    xn      nbias_trim  no2xn   vss
+    Mnc3n  nfet_01v8       4    1    xn      nbias_trim  no3xn   vss
     Msp    nfet_01v8       1    20   xp      half        vss     vss
     Msn    nfet_01v8       1    20   xn      half        vss     vss
     Mh1    nfet_01v8       1    20   half    half        vss     vss
@@ -78,20 +96,28 @@ set devices {
 
 # Rows run from the capacitor array downwards. A segment is a body net and
 # its devices from left to right. A body net other than vss or vdda gets its
-# own isolated p-well in deep n-well. In the E- sink mirror the three output
-# units of each side average to the place of their diode.
+# own isolated p-well in deep n-well.
+#
+# The xp and xn wells lie one above the other, column for column, so that
+# each E- unit sits over the lift diode of the other side that drives it
+# (Mxp over Mln, Mx2p over Ml2n, Mlp over Mxn, Ml2p over Mx2n), and both
+# pairs share one centroid. In the mirrors each side's outputs average to the
+# place of their input.
 set rows {
-    { {vss {Dnm1 Mnm1p Mnm1n Mnm2p Mndp Mndn Mnm2n Mnm3n Mnm3p Dnm2}}
-      {xp {Dxp1 Mlp Minp Mfbp Minjp Mxp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
-      {txn {Mden}} {exn {Mxcn}} {xn {Dxn2 Mxn Minjn Mfbn Minn Mln Dxn1}}
+    { {xp {Dxp1 Minp Mfbp Minjp Mxp Mlp Ml2p Mx2p Dxp2}} {exp {Mxcp}} {txp {Mdep}}
+      {vss {Dnm1 Mnm1p Mnm1n Mnm2p Mndp Mndn Mnm2n Mnm3n Mnm3p Dnm2}}
       {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
-    { {vdda {Dpl1 Mpd1p Mpmp Mpd2p Mpcp Mb1a Mb1b Mb2b Mb2a Mpcn Mpd2n Mpmn Mpd1n Dpl2}} }
-    { {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} {vss {Mdp Mlkp Mprep Mbk Mpren Mlkn Mdn}} }
+    { {xn {Dxn1 Minn Mfbn Minjn Mln Mxn Mx2n Ml2n Dxn2}} {exn {Mxcn}} {txn {Mden}}
+      {vss {Mnc1p Mnc1n Mnc2p Mndcp Mndcn Mnc2n Mnc3n Mnc3p}}
+      {vss {Mprep Mdp Mlkp Mbk Mlkn Mdn Mpren}} }
+    { {vdda {Dpl1 Mpd1p Mpmp Mpd2p Mpd2n Mpmn Mpd1n Dpl2}} {vdda {Mb1a Mb2a}} }
+    { {vdda {Mpdc1p Mpcp Mpdc2p Mb1b Mb2b Mpdc2n Mpcn Mpdc1n}}
+      {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} }
 }
 
 # Ports, in the order of the schematic
 set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
-           pbias_trim nbias_trim}
+           pbias_trim nbias_trim lx2p lx2n ex2p ex2n}
 
 # Capacitor array: core rows x columns, one ring of dummy units around it
 set cap_w     30
@@ -194,6 +220,20 @@ load log_integrator
 foreach {name model w l drain gate source body} $devices {
     dict set device $name [dict create model $model w $w l $l \
         drain $drain gate $gate source $source body $body]
+}
+
+# every device placed exactly once
+set placed_names {}
+foreach row $rows {
+    foreach segment $row { lappend placed_names {*}[lindex $segment 1] }
+}
+foreach name [dict keys $device] {
+    if {[llength [lsearch -all -exact $placed_names $name]] != 1} {
+        error "$name is placed [llength [lsearch -all -exact $placed_names $name]] times"
+    }
+}
+foreach name $placed_names {
+    if {![dict exists $device $name]} { error "$name is placed but not listed" }
 }
 
 # ------------------------------------------------------------------------------
