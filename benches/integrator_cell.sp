@@ -13,8 +13,6 @@ integrator_cell: common-mode gain and differential leak of the drawn integrator 
 .param state_u=26n ac_p=1 ac_n=-1
 .param unit_trim=8.3n
 .param unit_fixed=13.2n
-.param mos_ad=0.29 mos_pd=2.58
-.param lift_ad=1.16 lift_pd=8.58
 
 * ------------------------------------------------------------------------------
 * Supply and bias lines
@@ -25,71 +23,86 @@ vpre pre 0 0
 vvpre vpre_a 0 0
 
 xptrim pbias_trim pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
-+      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 biptrim pbias_trim 0 i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
 xntrim nbias_trim nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
-+      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 bintrim vdda nbias_trim i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
 xpfixed pbias_fixed pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
-+      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 bipfixed pbias_fixed 0 i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
 xnfixed nbias_fixed nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
-+      ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 binfixed vdda nbias_fixed i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
 
 * ------------------------------------------------------------------------------
 * Injection, cascode and drain rail, as in the replica
 * ------------------------------------------------------------------------------
 
-.subckt unit_p d g s b l=20
-x1 d g s b sky130_fd_pr__pfet_01v8 w=1 l={l}
-+  ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-.ends unit_p
-.subckt unit_n d g s b l=20
-x1 d g s b sky130_fd_pr__nfet_01v8 w=1 l={l}
-+  ad=mos_ad as=mos_ad pd=mos_pd ps=mos_pd nrd=0.29 nrs=0.29
-.ends unit_n
-.subckt lift_n d g s b
-x1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=2
-+  ad=lift_ad as=lift_ad pd=lift_pd ps=lift_pd nrd=0.0725 nrs=0.0725
-.ends lift_n
+xbs1 bmid pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbs2 bnode pbias_fixed bmid vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbd bnode bnode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xbls inject pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbl inject inject bnode bnode sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xblk bnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-xbs1 bmid pbias_fixed vdda vdda unit_p l=12.45
-xbs2 bnode pbias_fixed bmid vdda unit_p l=12.45
-xbd  bnode bnode 0 0 lift_n
-xbls inject pbias_trim vdda vdda unit_p
-xbl  inject inject bnode bnode lift_n
-xblk bnode nbias_trim 0 0 unit_n
+xqf1 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xqf2 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xqd qnode qnode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xqls qlift pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xql qlift qlift qnode qnode sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xqlk qnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcs casc pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcd casc casc qlift qlift sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xck qlift nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-xqf1 qnode pbias_fixed vdda vdda unit_p
-xqf2 qnode pbias_fixed vdda vdda unit_p
-xqd  qnode qnode 0 0 lift_n
-xqls qlift pbias_trim vdda vdda unit_p
-xql  qlift qlift qnode qnode lift_n
-xqlk qnode nbias_trim 0 0 unit_n
-xcs  casc pbias_trim vdda vdda unit_p
-xcd  casc casc qlift qlift lift_n
-xck  qlift nbias_trim 0 0 unit_n
-
-xr1 vdda casc rail rail lift_n
-xr2 vdda casc rail rail lift_n
-xr3 vdda casc rail rail lift_n
-xr4 vdda casc rail rail lift_n
-xr5 vdda casc rail rail lift_n
-xr6 vdda casc rail rail lift_n
-xr7 vdda casc rail rail lift_n
-xr8 vdda casc rail rail lift_n
-xrb rail nbias_fixed 0 0 unit_n
+xr1 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr2 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr3 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr4 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr5 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr6 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr7 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr8 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xrb rail nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ------------------------------------------------------------------------------
 * Input and feedback states, unit diodes with unit lifts
 * ------------------------------------------------------------------------------
 
 .subckt state_lift vdda vss node lift pbias nbias
-xdiode node node vss vss lift_n
-xsource lift pbias vdda vdda unit_p
-xlift lift lift node node lift_n
-xsink node nbias vss vss unit_n
+xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xsource lift pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xlift lift lift node node sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xsink node nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends state_lift
 
 iin_p  0 u_p  dc {state_u} ac {ac_p}
@@ -112,10 +125,14 @@ xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
 * State readout, expander devices into a held drain
 * ------------------------------------------------------------------------------
 
-xcp read_p casc dp 0 unit_n
-xop dp a_p 0 0 lift_n
-xcn read_n casc dn 0 unit_n
-xon dn a_n 0 0 lift_n
+xcp read_p casc dp 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xop dp a_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xcn read_n casc dn 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xon dn a_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
++      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vread_p drain read_p 0
 vread_n drain read_n 0
 vdrain  drain 0 0.9
