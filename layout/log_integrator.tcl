@@ -101,8 +101,9 @@ set devices {
 # The xp and xn wells lie one above the other, column for column, so that
 # each E- unit sits over the lift diode of the other side that drives it
 # (Mxp over Mln, Mx2p over Ml2n, Mlp over Mxn, Ml2p over Mx2n), and both
-# pairs share one centroid. In the mirrors each side's outputs average to the
-# place of their input.
+# pairs share one centroid. The first row is wired upwards and the second
+# downwards, so the two wells face each other across the well spacing alone.
+# In the mirrors each side's outputs average to the place of their input.
 set rows {
     { {xp {Dxp1 Minp Mfbp Minjp Mxp Mlp Ml2p Mx2p Dxp2}} {exp {Mxcp}} {txp {Mdep}}
       {vss {Dnm1 Mnm1p Mnm1n Mnm2p Mndp Mndn Mnm2n Mnm3n Mnm3p Dnm2}}
@@ -114,6 +115,8 @@ set rows {
     { {vdda {Mpdc1p Mpcp Mpdc2p Mb1b Mb2b Mpdc2n Mpcn Mpdc1n}}
       {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} }
 }
+
+set row_kinds {up down split split}
 
 # Ports, in the order of the schematic
 set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
@@ -264,8 +267,11 @@ proc place {kind params x y} {
     getcell $cell
 }
 
-proc mos_params {d} {
-    return [list w [dict get $d w] l [dict get $d l] nf 1 m 1 guard 1 topc 0 botc 1]
+# Gate contact at the top for rows wired upwards, else at the bottom
+proc mos_params {d kind} {
+    set top [expr {$kind eq "up"}]
+    return [list w [dict get $d w] l [dict get $d l] nf 1 m 1 guard 1 \
+        topc $top botc [expr {!$top}]]
 }
 
 # ------------------------------------------------------------------------------
@@ -274,8 +280,12 @@ proc mos_params {d} {
 
 # Each row keeps its devices (name, left edge), its wells, its terminals
 # (net, x, height above the row's centre line) and its half heights.
+# A split row sends drains, sources and bodies up and gates down; an up or
+# down row sends every terminal one way, with the body tapped at a corner of
+# the guard ring, clear of the gate's stub and 0.2 um out, so that its via
+# clears a source via on the same track.
 set row_data {}
-foreach row $rows {
+foreach row $rows kind $row_kinds {
     set height 0
     set has_pocket 0
     foreach segment $row {
@@ -283,7 +293,7 @@ foreach row $rows {
         if {$body ni {vss vdda}} { set has_pocket 1 }
         foreach name $names {
             set d [dict get $device $name]
-            lassign [generate sky130_fd_pr__[dict get $d model] [mos_params $d]] cell dw dh
+            lassign [generate sky130_fd_pr__[dict get $d model] [mos_params $d $kind]] cell dw dh
             set height [expr {max($height, $dh)}]
         }
     }
@@ -306,18 +316,44 @@ foreach row $rows {
             if {[dict get $d body] ne $body} {
                 error "$name has body [dict get $d body] but sits in the $body segment"
             }
-            lassign [generate sky130_fd_pr__[dict get $d model] [mos_params $d]] cell dw dh
+            set params [mos_params $d $kind]
+            lassign [generate sky130_fd_pr__[dict get $d model] $params] cell dw dh
             set xc [expr {$x + $dw / 2.0}]
             set top [expr {$dh / 2.0}]
+            set w [dict get $d w]
             set strip [expr {[dict get $d l] / 2.0 + $strip_beyond_l}]
-            set y_sd [expr {$top - $diff_below_top - 0.25}]
-            lappend placed [list $name $x [expr {-$dh / 2.0}]]
+            lappend placed [list $name $x [expr {-$top}] $params]
 
-            # source left, drain right, body on the top of the guard ring
-            lappend ups [list [dict get $d source] [expr {$xc - $strip}] $y_sd m1]
-            lappend ups [list [dict get $d drain] [expr {$xc + $strip}] $y_sd m1]
-            lappend ups [list $body $xc $top li]
-            lappend downs [list [dict get $d gate] $xc [expr {-$top + $gate_above_bot}] m1]
+            # source left, drain right, each tapped at the diffusion's end
+            # nearer its stub
+            set diff_top [expr {$top - $diff_below_top}]
+            switch $kind {
+                split {
+                    set y_sd [expr {$diff_top - 0.25}]
+                    set body_at [list $xc $top]
+                    set y_gate [expr {-$top + $gate_above_bot}]
+                }
+                down {
+                    set y_sd [expr {$diff_top - $w + 0.25}]
+                    set body_at [list [expr {$x - 0.2}] [expr {-$top}]]
+                    set y_gate [expr {-$top + $gate_above_bot}]
+                }
+                up {
+                    set y_sd [expr {-$diff_top + $w - 0.25}]
+                    set body_at [list [expr {$x - 0.2}] $top]
+                    set y_gate [expr {$top - $gate_above_bot}]
+                }
+            }
+            set terminals [list \
+                [list [dict get $d source] [expr {$xc - $strip}] $y_sd m1] \
+                [list [dict get $d drain] [expr {$xc + $strip}] $y_sd m1] \
+                [list $body {*}$body_at li]]
+            set gate [list [dict get $d gate] $xc $y_gate m1]
+            switch $kind {
+                split { lappend ups {*}$terminals; lappend downs $gate }
+                down  { lappend downs {*}$terminals $gate }
+                up    { lappend ups {*}$terminals $gate }
+            }
 
             set x_last [expr {$x + $dw}]
             set x [expr {$x_last + $device_gap}]
@@ -327,8 +363,13 @@ foreach row $rows {
             set pocket [list [expr {$x_first - $pocket_edge}] [expr {-$half - $pocket_edge}] \
                 [expr {$x_last + $pocket_edge}] [expr {$half + $pocket_edge}]]
             lappend pockets $pocket
-            lappend ups [list vdda [expr {[lindex $pocket 0] + $ntap_at}] \
-                [expr {[lindex $pocket 3] - $ntap_at}] li]
+            if {$kind eq "down"} {
+                lappend downs [list vdda [expr {[lindex $pocket 0] + $ntap_at}] \
+                    [expr {[lindex $pocket 1] + $ntap_at}] li]
+            } else {
+                lappend ups [list vdda [expr {[lindex $pocket 0] + $ntap_at}] \
+                    [expr {[lindex $pocket 3] - $ntap_at}] li]
+            }
             set x [expr {$x_last + $pocket_edge + $pocket_gap}]
         } else {
             if {$body eq "vdda"} {
@@ -439,9 +480,9 @@ set k 0
 foreach data $row_data {
     set centre [dict get $data centre]
     foreach item [dict get $data placed] {
-        lassign $item name x y
+        lassign $item name x y params
         set d [dict get $device $name]
-        place sky130_fd_pr__[dict get $d model] [mos_params $d] $x [expr {$centre + $y}]
+        place sky130_fd_pr__[dict get $d model] $params $x [expr {$centre + $y}]
     }
 
     # wells go in before the pads, which they must not cover
