@@ -384,7 +384,7 @@ foreach row $rows kind $row_kinds {
 }
 
 # ------------------------------------------------------------------------------
-# Trunks, one vertical metal2 line per net left of the rows
+# Trunks: ports on metal2 left of the rows, other nets on metal4 near their devices
 # ------------------------------------------------------------------------------
 
 # xp first for the left capacitor bus, vss under the capacitor plate
@@ -395,12 +395,16 @@ foreach data $row_data {
         if {$net ni $nets} { lappend nets $net }
     }
 }
+set port_nets {}
+foreach net $nets {
+    if {$net in $ports} { lappend port_nets $net }
+}
 foreach net $ports {
     if {$net ni $nets} { error "port $net has no device" }
 }
-set trunk_left [expr {-2.0 - [llength $nets] * $trunk_pitch}]
+set trunk_left [expr {-2.0 - [llength $port_nets] * $trunk_pitch}]
 set index 0
-foreach net $nets {
+foreach net $port_nets {
     dict set trunk_x $net [expr {$trunk_left + $index * $trunk_pitch}]
     incr index
 }
@@ -537,21 +541,54 @@ foreach data $row_data {
 
 set y_interface 5.0
 set trunk_low {}
+set net_tracks {}
 foreach {key xs} $track_ends {
     lassign $key k part net
     lassign [lindex $tracks $k] - y_upper - y_lower
-    set y [dict get [expr {$part eq "upper" ? $y_upper : $y_lower}] $net]
-    set x0 [dict get $trunk_x $net]
-    wire m3 [expr {$x0 - 0.25}] $y [expr {max(0.0, [tcl::mathfunc::max {*}$xs]) + 0.25}] $y $track_width
-    stack $x0 $y m2 m3
-    if {![dict exists $trunk_low $net] || $y < [dict get $trunk_low $net]} {
-        dict set trunk_low $net $y
+    dict lappend net_tracks $net [list [dict get [expr {$part eq "upper" ? $y_upper : $y_lower}] $net] $xs]
+}
+
+# An inner net on several tracks gets a metal4 trunk at the mean of its
+# stubs, kept one pitch from the trunk before it.
+set local {}
+foreach {net list} $net_tracks {
+    if {$net in $port_nets || [llength $list] < 2} { continue }
+    set xs [concat {*}[lmap item $list { lindex $item 1 }]]
+    lappend local [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+}
+set last -1e9
+foreach item [lsort -real -index 1 $local] {
+    lassign $item net x
+    set x [expr {max($x, $last + $trunk_pitch)}]
+    dict set trunk_x $net $x
+    set last $x
+}
+
+foreach {net list} $net_tracks {
+    set ys {}
+    foreach item $list {
+        lassign $item y xs
+        if {[dict exists $trunk_x $net]} { lappend xs [dict get $trunk_x $net] }
+        wire m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] $y \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] $y $track_width
+        if {$net in $port_nets} {
+            stack [dict get $trunk_x $net] $y m2 m3
+        } elseif {[dict exists $trunk_x $net]} {
+            stack [dict get $trunk_x $net] $y m3 m4
+        }
+        lappend ys $y
+    }
+    dict set trunk_low $net [tcl::mathfunc::min {*}$ys]
+    if {$net ni $port_nets && [dict exists $trunk_x $net]} {
+        set x0 [dict get $trunk_x $net]
+        wire m4 $x0 [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] \
+                $x0 [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] $pad
     }
 }
 
-# every trunk reaches the interface strip under the capacitor array
+# every port trunk reaches the interface strip under the capacitor array
 set trunk_top {xp 2.0 xn 4.0 vss 7.0}
-foreach net $nets {
+foreach net $port_nets {
     set x0 [dict get $trunk_x $net]
     set top [expr {[dict exists $trunk_top $net] ? [dict get $trunk_top $net] : $y_interface}]
     dict set trunk_top $net $top
@@ -576,10 +613,10 @@ proc unit_of {r c rows cols} {
     return [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
 }
 
-# The top plate contact is a strip down the middle of each unit (ccov 10).
+# The top plate contact is a strip down the middle of each unit (ccov 5).
 # Magic counts metal4 over the plate as wiring to the bottom plate, which a
 # full contact turns into 77 fF on every unit, 4.3% more than the kit model.
-set cap_params [list w $cap_w l $cap_l nx 1 ny 1 ccov 10]
+set cap_params [list w $cap_w l $cap_l nx 1 ny 1 ccov 5]
 lassign [generate sky130_fd_pr__cap_mim_m3_1 $cap_params] - unit_w unit_h
 set pitch_x [expr {$unit_w + 2.0}]
 set pitch_y [expr {$unit_h + 3.6}]
@@ -644,8 +681,15 @@ wire m4 [expr {$x_xn - 0.5}] [dict get $trunk_top xn] [expr {$x_xn_bus + 0.5}] [
 stack $x_xp [dict get $trunk_top xp] m2 m4
 stack $x_xn [dict get $trunk_top xn] m2 m4
 
-# bottom plates of every unit on one metal3 sheet, tied to vss
-rect m3 [expr {$x_xp + 1.0}] 6.0 [expr {$x_last_right + 2.0}] [expr {$y_top + 1.0}]
+# Bottom plates tied to vss by a metal3 comb: a bar under the array and a
+# tooth in every column gap. The row gaps stay clear of metal3, so that the
+# state tracks above them see no bottom plate.
+lassign [unit_box [expr {$grid_rows - 1}] 0] x_array y_array - -
+rect m3 [expr {$x_xp + 1.0}] 6.0 [expr {$x_last_right + 2.0}] [expr {$y_array + 0.1}]
+for {set gj 0} {$gj < $grid_cols} {incr gj} {
+    lassign [unit_box 0 $gj] - - x2 -
+    rect m3 [expr {$x2 + 1.0}] 6.0 [expr {$x2 + 2.1}] $y_top
+}
 stack [dict get $trunk_x vss] [dict get $trunk_top vss] m2 m3
 
 # ------------------------------------------------------------------------------
