@@ -141,10 +141,11 @@ set pad         0.5
 set row_gap     7.0
 set trunk_pitch 1.2
 
-# Generator geometry of a one-finger MOS with a bottom gate contact, from the
-# abutment box: top of the diffusion, centre of the gate contact, drain and
-# source strips beside the gate. The gate via sits 0.15 um below the contact,
-# so that its pad clears the drain and source strips of a short gate.
+# Generator geometry of a one-finger MOS with its gate contact at the bottom
+# (mirrored for one at the top), from the abutment box: top of the diffusion,
+# gate via, drain and source strips beside the gate. The gate via sits 0.15 um
+# outside the centre of the contact, so that its pad clears the drain and
+# source strips of a short gate.
 set diff_below_top  0.475
 set gate_above_bot  0.36
 set strip_beyond_l  0.145
@@ -198,7 +199,6 @@ proc paint_cuts {} {
     }
     set cuts {}
 }
-
 
 proc wire {layer x1 y1 x2 y2 width} {
     set h [expr {$width / 2.0}]
