@@ -41,8 +41,9 @@ def main(argv):
         layer.next()
 
     bbox = view.active_cellview().cell.dbbox()
-    width = 1000
-    height = max(1, int(width * bbox.height() / bbox.width()))
+    scale = 900 / max(bbox.width(), bbox.height())
+    width = max(1, int(bbox.width() * scale))
+    height = max(1, int(bbox.height() * scale))
     view.save_image_with_options(picture, width, height, 0, 0, 0, bbox, False)
     if os.path.getsize(picture) > 150_000:
         sys.exit(f"{picture} is over 150 kB")
