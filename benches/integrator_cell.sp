@@ -10,7 +10,7 @@ integrator_cell: common-mode gain and differential leak of the drawn integrator 
 * the square of the absolute temperature, as the reference's do within 2% at
 * tt, slow and fast.
 
-.param state_u=26n ac_p=1 ac_n=-1
+.param state_u=26n ac_p=1 ac_n=-1 fb_p=0 fb_n=0
 .param unit_trim=8.3n
 .param unit_fixed=13.2n
 
@@ -43,12 +43,12 @@ xbs1 bmid pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xbs2 bnode pbias_fixed bmid vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xbd bnode bnode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xbd bnode bnode 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xbls inject pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xbl inject inject bnode bnode sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xbl inject inject bnode bnode sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xblk bnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
@@ -56,37 +56,37 @@ xqf1 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xqf2 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xqd qnode qnode 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xqd qnode qnode 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xqls qlift pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xql qlift qlift qnode qnode sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xql qlift qlift qnode qnode sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xqlk qnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xcs casc pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xcd casc casc qlift qlift sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xcd casc casc qlift qlift sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xck qlift nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-xr1 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr2 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr3 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr4 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr5 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr6 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr7 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xr8 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xr1 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr2 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr3 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr4 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr5 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr6 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr7 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr8 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xrb rail nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
@@ -95,31 +95,44 @@ xrb rail nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 * ------------------------------------------------------------------------------
 
 .subckt state_lift vdda vss node lift pbias nbias
-xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xsource lift pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xlift lift lift node node sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xlift lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xsink node nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends state_lift
 
+.subckt integrator_lift vdda vss node lift pbias nbias
+xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xsource lift pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xlift1 lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xlift2 lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xsink node nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+.ends integrator_lift
+
 iin_p  0 u_p  dc {state_u} ac {ac_p}
 iin_n  0 u_n  dc {state_u} ac {ac_n}
-ifb_p  0 y_n  dc {state_u}
-ifb_n  0 y_p  dc {state_u}
+ifb_p  0 y_n  dc {state_u} ac {fb_p}
+ifb_n  0 y_p  dc {state_u} ac {fb_n}
 xinput_p    vdda 0 u_p lu_p pbias_trim nbias_trim state_lift
 xinput_n    vdda 0 u_n lu_n pbias_trim nbias_trim state_lift
-xfeedback_p vdda 0 y_n ly_n pbias_trim nbias_trim state_lift
-xfeedback_n vdda 0 y_p ly_p pbias_trim nbias_trim state_lift
+xfeedback_p vdda 0 y_n ly_n pbias_trim nbias_trim integrator_lift
+xfeedback_n vdda 0 y_p ly_p pbias_trim nbias_trim integrator_lift
 
 * ------------------------------------------------------------------------------
 * Integrator under test, wired as integrator 1
 * ------------------------------------------------------------------------------
 
 xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
-+    pbias_trim nbias_trim la_p la_n la_n la_p log_integrator
++    pbias_trim nbias_trim ly_n ly_p log_integrator
 
 * ------------------------------------------------------------------------------
 * State readout, expander devices into a held drain
@@ -127,12 +140,12 @@ xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
 
 xcp read_p casc dp 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xop dp a_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xop dp a_p 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xcn read_n casc dn 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xon dn a_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2
-+      ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xon dn a_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 vread_p drain read_p 0
 vread_n drain read_n 0
 vdrain  drain 0 0.9
@@ -169,9 +182,20 @@ ac lin 1 10m 10m
 let cm_gain = real(i(vread_p) + i(vread_n))/2
 set cm_gain = "$&cm_gain"
 
+* feedback weight against the input weight, differential drive on the y lifts
+alterparam ac_p=0
+alterparam ac_n=0
+alterparam fb_p=1
+alterparam fb_n=-1
+reset
+ac lin 1 10m 10m
+let fb_weight = ($dm_leak/2)*real(i(vread_n) - i(vread_p))
+set fb_weight = "$&fb_weight"
+
 if $state_ok
   echo "cm_gain = $cm_gain"
   echo "dm_leak = $dm_leak"
+  echo "fb_weight = $fb_weight"
   echo "state_ratio = $state_ratio"
   echo "state_p_na = $state_p_na"
   echo "state_n_na = $state_n_na"

@@ -8,45 +8,51 @@
 
 # name     model           W    L    drain   gate        source  body
 set devices {
-    Minp   nfet_01v8       4    2    rail    lip         xp      xp
-    Mfbp   nfet_01v8       4    2    rail    lfp         xp      xp
-    Minjp  nfet_01v8       4    2    rail    inject      xp      xp
-    Mxp    nfet_01v8       4    2    exp     lxn         xp      xp
-    Mx2p   nfet_01v8       4    2    exp     ex2p        xp      xp
-    Mlp    nfet_01v8       4    2    lxp     lxp         xp      xp
-    Ml2p   nfet_01v8       4    2    lx2p    lx2p        xp      xp
-    Dxp1   nfet_01v8       4    2    xp      xp          xp      xp
-    Dxp2   nfet_01v8       4    2    xp      xp          xp      xp
-    Mxcp   nfet_01v8       4    2    dxp     casc        exp     exp
+    Minp   nfet_01v8       16   4    rail    lip         xp      xp
+    Mfbp   nfet_01v8       16   4    rail    lfp         xp      xp
+    Mfb2p  nfet_01v8       16   4    rail    lf2p        xp      xp
+    Minjp  nfet_01v8       16   4    rail    inject      xp      xp
+    Mxp    nfet_01v8       16   4    exp     lxn         xp      xp
+    Mselfp nfet_01v8       16   4    exp     lxp         xp      xp
+    Mlp    nfet_01v8       16   4    lxp     lxp         xp      xp
+    Ml2p   nfet_01v8       16   4    lxp     lxp         xp      xp
+    Dxp1   nfet_01v8       16   4    xp      xp          xp      xp
+    Dxp2   nfet_01v8       16   4    xp      xp          xp      xp
+    Mxcp   nfet_01v8       16   4    dxp     casc        exp     exp
     Mdep   nfet_01v8       4    1    xp      damp        txp     txp
-    Minn   nfet_01v8       4    2    rail    lin         xn      xn
-    Mfbn   nfet_01v8       4    2    rail    lfn         xn      xn
-    Minjn  nfet_01v8       4    2    rail    inject      xn      xn
-    Mxn    nfet_01v8       4    2    exn     lxp         xn      xn
-    Mx2n   nfet_01v8       4    2    exn     ex2n        xn      xn
-    Mln    nfet_01v8       4    2    lxn     lxn         xn      xn
-    Ml2n   nfet_01v8       4    2    lx2n    lx2n        xn      xn
-    Dxn1   nfet_01v8       4    2    xn      xn          xn      xn
-    Dxn2   nfet_01v8       4    2    xn      xn          xn      xn
-    Mxcn   nfet_01v8       4    2    dxn     casc        exn     exn
+    Minn   nfet_01v8       16   4    rail    lin         xn      xn
+    Mfbn   nfet_01v8       16   4    rail    lfn         xn      xn
+    Mfb2n  nfet_01v8       16   4    rail    lf2n        xn      xn
+    Minjn  nfet_01v8       16   4    rail    inject      xn      xn
+    Mxn    nfet_01v8       16   4    exn     lxp         xn      xn
+    Mselfn nfet_01v8       16   4    exn     lxn         xn      xn
+    Mln    nfet_01v8       16   4    lxn     lxn         xn      xn
+    Ml2n   nfet_01v8       16   4    lxn     lxn         xn      xn
+    Dxn1   nfet_01v8       16   4    xn      xn          xn      xn
+    Dxn2   nfet_01v8       16   4    xn      xn          xn      xn
+    Mxcn   nfet_01v8       16   4    dxn     casc        exn     exn
     Mden   nfet_01v8       4    1    xn      damp        txn     txn
 
     Mpd1p  pfet_01v8_lvt   2    20   pdxp    dxp         vdda    vdda
     Mpd2p  pfet_01v8_lvt   2    20   pdxp    dxp         vdda    vdda
-    Mpmp   pfet_01v8_lvt   2    20   qxp     dxp         vdda    vdda
+    Mpm1p  pfet_01v8_lvt   2    20   qxp     dxp         vdda    vdda
+    Mpm2p  pfet_01v8_lvt   2    20   qxp     dxp         vdda    vdda
     Mpdc1p pfet_01v8_lvt   2    20   dxp     pcas        pdxp    vdda
     Mpdc2p pfet_01v8_lvt   2    20   dxp     pcas        pdxp    vdda
-    Mpcp   pfet_01v8_lvt   2    20   nxp     pcas        qxp     vdda
+    Mpc1p  pfet_01v8_lvt   2    20   nxp     pcas        qxp     vdda
+    Mpc2p  pfet_01v8_lvt   2    20   nxp     pcas        qxp     vdda
     Mpd1n  pfet_01v8_lvt   2    20   pdxn    dxn         vdda    vdda
     Mpd2n  pfet_01v8_lvt   2    20   pdxn    dxn         vdda    vdda
-    Mpmn   pfet_01v8_lvt   2    20   qxn     dxn         vdda    vdda
+    Mpm1n  pfet_01v8_lvt   2    20   qxn     dxn         vdda    vdda
+    Mpm2n  pfet_01v8_lvt   2    20   qxn     dxn         vdda    vdda
     Mpdc1n pfet_01v8_lvt   2    20   dxn     pcas        pdxn    vdda
     Mpdc2n pfet_01v8_lvt   2    20   dxn     pcas        pdxn    vdda
-    Mpcn   pfet_01v8_lvt   2    20   nxn     pcas        qxn     vdda
+    Mpc1n  pfet_01v8_lvt   2    20   nxn     pcas        qxn     vdda
+    Mpc2n  pfet_01v8_lvt   2    20   nxn     pcas        qxn     vdda
     Dpl1   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
     Dpl2   pfet_01v8_lvt   2    20   vdda    vdda        vdda    vdda
-    Mb1a   pfet_01v8_lvt   2    2    pmid    pmid        vdda    vdda
-    Mb2a   pfet_01v8_lvt   2    2    pmid    pmid        vdda    vdda
+    Mb1a   pfet_01v8_lvt   2    4    pmid    pmid        vdda    vdda
+    Mb2a   pfet_01v8_lvt   2    4    pmid    pmid        vdda    vdda
     Mb1b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
     Mb2b   pfet_01v8_lvt   2    20   pcas    pcas        pmid    vdda
     Mlsp   pfet_01v8       1    20   lxp     pbias_trim  vdda    vdda
@@ -55,26 +61,32 @@ set devices {
     Dps1   pfet_01v8       1    20   vdda    vdda        vdda    vdda
     Dps2   pfet_01v8       1    20   vdda    vdda        vdda    vdda
 
-    Mndp   nfet_01v8       2    4    ndxp    nxp         vss     vss
-    Mnm1p  nfet_01v8       2    4    no1xp   nxp         vss     vss
-    Mnm2p  nfet_01v8       2    4    no2xp   nxp         vss     vss
-    Mnm3p  nfet_01v8       2    4    no3xp   nxp         vss     vss
-    Mndn   nfet_01v8       2    4    ndxn    nxn         vss     vss
-    Mnm1n  nfet_01v8       2    4    no1xn   nxn         vss     vss
-    Mnm2n  nfet_01v8       2    4    no2xn   nxn         vss     vss
-    Mnm3n  nfet_01v8       2    4    no3xn   nxn         vss     vss
-    Dnm1   nfet_01v8       2    4    vss     vss         vss     vss
-    Dnm2   nfet_01v8       2    4    vss     vss         vss     vss
-    Mndcp  nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
+    Mnd1p  nfet_01v8       4    8    ndxp    nxp         vss     vss
+    Mnd2p  nfet_01v8       4    8    ndxp    nxp         vss     vss
+    Mnm1p  nfet_01v8       4    8    no1xp   nxp         vss     vss
+    Mnm2p  nfet_01v8       4    8    no2xp   nxp         vss     vss
+    Mnm3p  nfet_01v8       4    8    no3xp   nxp         vss     vss
+    Mnm4p  nfet_01v8       4    8    no4xp   nxp         vss     vss
+    Mnd1n  nfet_01v8       4    8    ndxn    nxn         vss     vss
+    Mnd2n  nfet_01v8       4    8    ndxn    nxn         vss     vss
+    Mnm1n  nfet_01v8       4    8    no1xn   nxn         vss     vss
+    Mnm2n  nfet_01v8       4    8    no2xn   nxn         vss     vss
+    Mnm3n  nfet_01v8       4    8    no3xn   nxn         vss     vss
+    Mnm4n  nfet_01v8       4    8    no4xn   nxn         vss     vss
+    Dnm1   nfet_01v8       4    8    vss     vss         vss     vss
+    Dnm2   nfet_01v8       4    8    vss     vss         vss     vss
+    Mndc1p nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
+    Mndc2p nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
     Mnc1p  nfet_01v8       4    1    xp      nbias_trim  no1xp   vss
     Mnc2p  nfet_01v8       4    1    xp      nbias_trim  no2xp   vss
     Mnc3p  nfet_01v8       4    1    xp      nbias_trim  no3xp   vss
-    Mndcn  nfet_01v8       4    1    nxn     nbias_trim  ndxn    vss
+    Mnc4p  nfet_01v8       4    1    xp      nbias_trim  no4xp   vss
+    Mndc1n nfet_01v8       4    1    nxn     nbias_trim  ndxn    vss
+    Mndc2n nfet_01v8       4    1    nxn     nbias_trim  ndxn    vss
     Mnc1n  nfet_01v8       4    1    xn      nbias_trim  no1xn   vss
     Mnc2n  nfet_01v8       4    1    xn      nbias_trim  no2xn   vss
     Mnc3n  nfet_01v8       4    1    xn      nbias_trim  no3xn   vss
-    Msp    nfet_01v8       1    20   xp      half        vss     vss
-    Msn    nfet_01v8       1    20   xn      half        vss     vss
+    Mnc4n  nfet_01v8       4    1    xn      nbias_trim  no4xn   vss
     Mh1    nfet_01v8       1    20   half    half        vss     vss
     Mh2    nfet_01v8       1    20   half    half        vss     vss
     Mdhp   nfet_01v8       0.8  20   txp     half        vss     vss
@@ -98,35 +110,42 @@ set devices {
 # its devices from left to right. A body net other than vss or vdda gets its
 # own isolated p-well in deep n-well.
 #
-# The xp and xn wells lie one above the other, column for column, so that
-# each E- unit sits over the lift diode of the other side that drives it
-# (Mxp over Mln, Mx2p over Ml2n, Mlp over Mxn, Ml2p over Mx2n), and both
-# pairs share one centroid. The first row is wired upwards and the second
-# downwards, so the two wells face each other across the well spacing alone.
-# In the mirrors each side's outputs average to the place of their input.
+# The xp and xn wells lie one above the other, the second row the mirror
+# image of the first. Each cross unit sits over the middle of the two lift
+# diodes of the other side that drive it (Mxp over Mselfn, between Ml2n and
+# Mln), and each self unit between its own two lift diodes. The first row is
+# wired upwards and the second downwards, so the two wells face each other
+# across the well spacing alone. In the mirrors each side's outputs share the
+# centroid of its inputs.
 set rows {
-    { {xp {Dxp1 Minp Mfbp Minjp Mxp Mlp Ml2p Mx2p Dxp2}} {exp {Mxcp}} {txp {Mdep}}
-      {vss {Dnm1 Mnm1p Mnm1n Mnm2p Mndp Mndn Mnm2n Mnm3n Mnm3p Dnm2}}
-      {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
-    { {xn {Dxn1 Minn Mfbn Minjn Mln Mxn Mx2n Ml2n Dxn2}} {exn {Mxcn}} {txn {Mden}}
-      {vss {Mnc1p Mnc1n Mnc2p Mndcp Mndcn Mnc2n Mnc3n Mnc3p}}
-      {vss {Mprep Mdp Mlkp Mbk Mlkn Mdn Mpren}} }
-    { {vdda {Dpl1 Mpd1p Mpmp Mpd2p Mpd2n Mpmn Mpd1n Dpl2}} {vdda {Mb1a Mb2a}} }
-    { {vdda {Mpdc1p Mpcp Mpdc2p Mb1b Mb2b Mpdc2n Mpcn Mpdc1n}}
-      {vss {Dnh1 Mdhp Msp Mh1 Mh2 Msn Mdhn Dnh2}} }
+    { {xp {Dxp1 Mlp Mselfp Ml2p Minp Mfbp Mfb2p Mxp Minjp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
+      {vss {Dnm1 Mnm1p Mnd1p Mnm2p Mnm3p Mnd2p Mnm4p Mnm4n Mnd2n Mnm3n Mnm2n Mnd1n Mnm1n Dnm2}}
+      {vss {Mnc1p Mndc1p Mnc2p Mnc3p Mndc2p Mnc4p Mnc4n Mndc2n Mnc3n Mnc2n Mndc1n Mnc1n}} }
+    { {xn {Dxn2 Minjn Mxn Mfb2n Mfbn Minn Ml2n Mselfn Mln Dxn1}} {exn {Mxcn}} {txn {Mden}}
+      {vss {Mprep Mpren}} {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
+    { {vdda {Dpl1 Mpd1p Mpm1p Mpm2p Mpd2p Mpd2n Mpm2n Mpm1n Mpd1n Dpl2}} {vdda {Mb1a Mb2a}} }
+    { {vdda {Mpdc1p Mpc1p Mpc2p Mpdc2p Mb1b Mb2b Mpdc2n Mpc2n Mpc1n Mpdc1n}} }
+    { {vss {Dnh1 Mdhp Mh1 Mh2 Mdhn Dnh2}} {vss {Mdp Mlkp Mbk Mlkn Mdn}} }
 }
-
-set row_kinds {up down split split}
+set row_kinds {up down split split split}
 
 # Ports, in the order of the schematic
 set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
-           pbias_trim nbias_trim lx2p lx2n ex2p ex2n}
+           pbias_trim nbias_trim lf2p lf2n}
 
-# Capacitor array: core rows x columns, one ring of dummy units around it
-set cap_w     30
-set cap_l     29.2
-set cap_rows  4
-set cap_cols  11
+# Capacitor array: a checkerboard core (xp where row + column is even) in a
+# ring of dummy units. The listed cells are made dummies or moved to the other
+# array, so that each state node has its count of units and both arrays keep
+# one centroid, which the script checks. With 22 units a side, the centre of
+# a 5 x 9 core is the one dummy inside.
+set cap_w       30
+set cap_l       29.2
+set cap_rows    5
+set cap_cols    9
+set cap_units   22
+set cap_dummies {{2 4}}
+set cap_to_xp   {}
+set cap_to_xn   {}
 
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
@@ -599,18 +618,27 @@ foreach net $port_nets {
 # Capacitor array
 # ------------------------------------------------------------------------------
 
-# Units of xp (A) and xn (B) alternate, and the pattern maps onto itself under
-# a half turn, so both arrays share one centroid. Units of A connect upwards
-# and units of B downwards, each to a metal4 track in the gap beside its row.
-proc unit_of {r c rows cols} {
-    set mid [expr {$cols / 2}]
-    if {$cols % 2 == 1 && $c == $mid} {
-        return [expr {min($r, $rows - 1 - $r) % 2 == 0 ? "A" : "B"}]
-    }
-    if {$c > ($cols - 1) / 2.0} {
-        return [unit_of [expr {$rows - 1 - $r}] [expr {$cols - 1 - $c}] $rows $cols]
-    }
+# Units of xp (A) and xn (B) connect upwards and downwards, each to a metal4
+# track in the gap beside its row.
+proc unit_of {r c} {
+    global cap_dummies cap_to_xp cap_to_xn
+    if {[list $r $c] in $cap_dummies} { return D }
+    if {[list $r $c] in $cap_to_xp} { return A }
+    if {[list $r $c] in $cap_to_xn} { return B }
     return [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
+}
+
+set sums {A {0 0 0} B {0 0 0}}
+for {set r 0} {$r < $cap_rows} {incr r} {
+    for {set c 0} {$c < $cap_cols} {incr c} {
+        set side [unit_of $r $c]
+        if {$side eq "D"} { continue }
+        lassign [dict get $sums $side] n sr sc
+        dict set sums $side [list [incr n] [incr sr $r] [incr sc $c]]
+    }
+}
+if {[dict get $sums A] ne [dict get $sums B] || [lindex [dict get $sums A] 0] != $cap_units} {
+    error "capacitor arrays differ in count or centroid: $sums"
 }
 
 # The top plate contact is a strip down the middle of each unit (ccov 5).
@@ -634,7 +662,6 @@ proc unit_box {gi gj} {
     return [list $x $y [expr {$x + $unit_w}] [expr {$y + $unit_h}]]
 }
 
-set count {A 0 B 0}
 for {set gi 0} {$gi < $grid_rows} {incr gi} {
     for {set gj 0} {$gj < $grid_cols} {incr gj} {
         lassign [unit_box $gi $gj] x1 y1 x2 y2
@@ -642,14 +669,14 @@ for {set gi 0} {$gi < $grid_rows} {incr gi} {
         set xc [expr {($x1 + $x2) / 2.0}]
         set r [expr {$gi - 1}]
         set c [expr {$gj - 1}]
-        if {$r < 0 || $r >= $cap_rows || $c < 0 || $c >= $cap_cols} {
+        if {$r < 0 || $r >= $cap_rows || $c < 0 || $c >= $cap_cols
+                || [unit_of $r $c] eq "D"} {
             # dummy: top plate bridged to its own bottom plate contact
             rect m4 [expr {$xc - 1.0}] [expr {($y1 + $y2) / 2.0 - 1.0}] \
                     [expr {$x2 + 1.2}] [expr {($y1 + $y2) / 2.0 + 1.0}]
             continue
         }
-        set side [unit_of $r $c $cap_rows $cap_cols]
-        dict incr count $side
+        set side [unit_of $r $c]
         if {$side eq "A"} {
             rect m4 [expr {$xc - 1.0}] [expr {$y2 - 1.0}] [expr {$xc + 1.0}] [expr {$y2 + 1.2}]
         } else {
@@ -657,7 +684,6 @@ for {set gi 0} {$gi < $grid_rows} {incr gi} {
         }
     }
 }
-if {[dict get $count A] != [dict get $count B]} { error "unequal capacitor arrays: $count" }
 
 # tracks: A above each core row to the left bus, B below it to the right bus
 lassign [unit_box 0 [expr {$grid_cols - 1}]] - - x_last_right y_top
