@@ -28,10 +28,10 @@ C {ipin.sym} -340 600 0 0 {name=p19 lab=lf2p}
 C {ipin.sym} -340 640 0 0 {name=p20 lab=lf2n}
 T {lf2p/lf2n gate a second feedback unit, which integrator 2 ties off.} -400 720 0 0 0.2 0.2 {}
 T {State node xp} 0 -140 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 40 0 0 {name=Cp model=cap_mim_m3_1 W=30 L=29.2 MF=22 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 40 0 0 {name=Cp model=cap_mim_m3_1 W=30 L=29.2 MF=23 spiceprefix=X}
 C {lab_pin.sym} 60 10 0 0 {name=l1 lab=xp}
 C {lab_pin.sym} 60 70 0 0 {name=l2 lab=vss}
-T {22 x 30x29.2 um, 38.9 pF typ, sets f0} 150 32 0 0 0.16 0.16 {}
+T {23 x 30x29.2 um, 40.7 pF typ, sets f0} 150 32 0 0 0.16 0.16 {}
 T {E+ input, feedback, injection} 400 -60 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 40 0 0 {name=Minp W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 10 2 1 {name=l3 lab=rail}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 2160 400 2 1 {name=l62 lab=vdda}
 T {Both sides of the mirror sit under equal cascodes, so their V_SD} 1900 480 0 0 0.16 0.16 {}
 T {stays equal at every current and the ratio holds for small signals.} 1900 505 0 0 0.16 0.16 {}
 T {NMOS mirror 2:4, wide-swing cascodes} 2700 -60 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 40 0 0 {name=Mnd1p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 40 0 0 {name=Mnd1p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 10 2 1 {name=l63 lab=ndxp}
 C {lab_pin.sym} 2720 40 0 0 {name=l64 lab=nxp}
 C {lab_pin.sym} 2760 70 2 1 {name=l65 lab=vss}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 2720 160 0 0 {name=l68 lab=nbias_trim}
 C {lab_pin.sym} 2760 190 2 1 {name=l69 lab=ndxp}
 C {lab_pin.sym} 2760 160 2 1 {name=l70 lab=vss}
 T {input cascodes} 2820 152 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 40 0 0 {name=Mnd2p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 40 0 0 {name=Mnd2p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 10 2 1 {name=l71 lab=ndxp}
 C {lab_pin.sym} 2920 40 0 0 {name=l72 lab=nxp}
 C {lab_pin.sym} 2960 70 2 1 {name=l73 lab=vss}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 2960 130 2 1 {name=l75 lab=nxp}
 C {lab_pin.sym} 2920 160 0 0 {name=l76 lab=nbias_trim}
 C {lab_pin.sym} 2960 190 2 1 {name=l77 lab=ndxp}
 C {lab_pin.sym} 2960 160 2 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 300 0 0 {name=Mnm1p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 300 0 0 {name=Mnm1p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 270 2 1 {name=l79 lab=no1xp}
 C {lab_pin.sym} 2720 300 0 0 {name=l80 lab=nxp}
 C {lab_pin.sym} 2760 330 2 1 {name=l81 lab=vss}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 2720 420 0 0 {name=l84 lab=nbias_trim}
 C {lab_pin.sym} 2760 450 2 1 {name=l85 lab=no1xp}
 C {lab_pin.sym} 2760 420 2 1 {name=l86 lab=vss}
 T {output cascodes, W/L 8x the mirror} 2820 412 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 300 0 0 {name=Mnm2p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 300 0 0 {name=Mnm2p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 270 2 1 {name=l87 lab=no2xp}
 C {lab_pin.sym} 2920 300 0 0 {name=l88 lab=nxp}
 C {lab_pin.sym} 2960 330 2 1 {name=l89 lab=vss}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 2960 390 2 1 {name=l91 lab=xp}
 C {lab_pin.sym} 2920 420 0 0 {name=l92 lab=nbias_trim}
 C {lab_pin.sym} 2960 450 2 1 {name=l93 lab=no2xp}
 C {lab_pin.sym} 2960 420 2 1 {name=l94 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 300 0 0 {name=Mnm3p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 300 0 0 {name=Mnm3p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3160 270 2 1 {name=l95 lab=no3xp}
 C {lab_pin.sym} 3120 300 0 0 {name=l96 lab=nxp}
 C {lab_pin.sym} 3160 330 2 1 {name=l97 lab=vss}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 3160 390 2 1 {name=l99 lab=xp}
 C {lab_pin.sym} 3120 420 0 0 {name=l100 lab=nbias_trim}
 C {lab_pin.sym} 3160 450 2 1 {name=l101 lab=no3xp}
 C {lab_pin.sym} 3160 420 2 1 {name=l102 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 300 0 0 {name=Mnm4p W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 300 0 0 {name=Mnm4p W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3360 270 2 1 {name=l103 lab=no4xp}
 C {lab_pin.sym} 3320 300 0 0 {name=l104 lab=nxp}
 C {lab_pin.sym} 3360 330 2 1 {name=l105 lab=vss}
@@ -248,10 +248,10 @@ C {lab_pin.sym} 4360 770 2 1 {name=l141 lab=vpre}
 C {lab_pin.sym} 4360 740 2 1 {name=l142 lab=vss}
 T {long and narrow for low charge injection} 4420 732 0 0 0.16 0.16 {}
 T {State node xn} 0 1360 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1540 0 0 {name=Cn model=cap_mim_m3_1 W=30 L=29.2 MF=22 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 60 1540 0 0 {name=Cn model=cap_mim_m3_1 W=30 L=29.2 MF=23 spiceprefix=X}
 C {lab_pin.sym} 60 1510 0 0 {name=l143 lab=xn}
 C {lab_pin.sym} 60 1570 0 0 {name=l144 lab=vss}
-T {22 x 30x29.2 um, 38.9 pF typ, sets f0} 150 1532 0 0 0.16 0.16 {}
+T {23 x 30x29.2 um, 40.7 pF typ, sets f0} 150 1532 0 0 0.16 0.16 {}
 T {E+ input, feedback, injection} 400 1440 0 0 0.35 0.35 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 1540 0 0 {name=Minn W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 1510 2 1 {name=l145 lab=rail}
@@ -350,7 +350,7 @@ C {lab_pin.sym} 2160 1900 2 1 {name=l204 lab=vdda}
 T {Both sides of the mirror sit under equal cascodes, so their V_SD} 1900 1980 0 0 0.16 0.16 {}
 T {stays equal at every current and the ratio holds for small signals.} 1900 2005 0 0 0.16 0.16 {}
 T {NMOS mirror 2:4, wide-swing cascodes} 2700 1440 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 1540 0 0 {name=Mnd1n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 1540 0 0 {name=Mnd1n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 1510 2 1 {name=l205 lab=ndxn}
 C {lab_pin.sym} 2720 1540 0 0 {name=l206 lab=nxn}
 C {lab_pin.sym} 2760 1570 2 1 {name=l207 lab=vss}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 2720 1660 0 0 {name=l210 lab=nbias_trim}
 C {lab_pin.sym} 2760 1690 2 1 {name=l211 lab=ndxn}
 C {lab_pin.sym} 2760 1660 2 1 {name=l212 lab=vss}
 T {input cascodes} 2820 1652 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 1540 0 0 {name=Mnd2n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1540 0 0 {name=Mnd2n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 1510 2 1 {name=l213 lab=ndxn}
 C {lab_pin.sym} 2920 1540 0 0 {name=l214 lab=nxn}
 C {lab_pin.sym} 2960 1570 2 1 {name=l215 lab=vss}
@@ -372,7 +372,7 @@ C {lab_pin.sym} 2960 1630 2 1 {name=l217 lab=nxn}
 C {lab_pin.sym} 2920 1660 0 0 {name=l218 lab=nbias_trim}
 C {lab_pin.sym} 2960 1690 2 1 {name=l219 lab=ndxn}
 C {lab_pin.sym} 2960 1660 2 1 {name=l220 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 1800 0 0 {name=Mnm1n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 1800 0 0 {name=Mnm1n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2760 1770 2 1 {name=l221 lab=no1xn}
 C {lab_pin.sym} 2720 1800 0 0 {name=l222 lab=nxn}
 C {lab_pin.sym} 2760 1830 2 1 {name=l223 lab=vss}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2720 1920 0 0 {name=l226 lab=nbias_trim}
 C {lab_pin.sym} 2760 1950 2 1 {name=l227 lab=no1xn}
 C {lab_pin.sym} 2760 1920 2 1 {name=l228 lab=vss}
 T {output cascodes, W/L 8x the mirror} 2820 1912 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2940 1800 0 0 {name=Mnm2n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2940 1800 0 0 {name=Mnm2n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2960 1770 2 1 {name=l229 lab=no2xn}
 C {lab_pin.sym} 2920 1800 0 0 {name=l230 lab=nxn}
 C {lab_pin.sym} 2960 1830 2 1 {name=l231 lab=vss}
@@ -394,7 +394,7 @@ C {lab_pin.sym} 2960 1890 2 1 {name=l233 lab=xn}
 C {lab_pin.sym} 2920 1920 0 0 {name=l234 lab=nbias_trim}
 C {lab_pin.sym} 2960 1950 2 1 {name=l235 lab=no2xn}
 C {lab_pin.sym} 2960 1920 2 1 {name=l236 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3140 1800 0 0 {name=Mnm3n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 1800 0 0 {name=Mnm3n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3160 1770 2 1 {name=l237 lab=no3xn}
 C {lab_pin.sym} 3120 1800 0 0 {name=l238 lab=nxn}
 C {lab_pin.sym} 3160 1830 2 1 {name=l239 lab=vss}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 3160 1890 2 1 {name=l241 lab=xn}
 C {lab_pin.sym} 3120 1920 0 0 {name=l242 lab=nbias_trim}
 C {lab_pin.sym} 3160 1950 2 1 {name=l243 lab=no3xn}
 C {lab_pin.sym} 3160 1920 2 1 {name=l244 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 1800 0 0 {name=Mnm4n W=4 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 1800 0 0 {name=Mnm4n W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3360 1770 2 1 {name=l245 lab=no4xn}
 C {lab_pin.sym} 3320 1800 0 0 {name=l246 lab=nxn}
 C {lab_pin.sym} 3360 1830 2 1 {name=l247 lab=vss}
@@ -491,7 +491,7 @@ C {lab_pin.sym} 1160 3010 2 1 {name=l297 lab=vdda}
 C {lab_pin.sym} 1120 3040 0 0 {name=l298 lab=pmid}
 C {lab_pin.sym} 1160 3070 2 1 {name=l299 lab=pmid}
 C {lab_pin.sym} 1160 3040 2 1 {name=l300 lab=vdda}
-T {short units, V_SG about 0.15 V under the mirror} 1220 3032 0 0 0.16 0.16 {}
+T {short units, V_SG about 0.1 V under the mirror} 1220 3032 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 3040 0 0 {name=Mb2a W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1360 3010 2 1 {name=l301 lab=vdda}
 C {lab_pin.sym} 1320 3040 0 0 {name=l302 lab=pmid}
@@ -514,5 +514,33 @@ C {lab_pin.sym} 1120 3300 0 0 {name=l314 lab=nbias_trim}
 C {lab_pin.sym} 1160 3330 2 1 {name=l315 lab=vss}
 C {lab_pin.sym} 1160 3300 2 1 {name=l316 lab=vss}
 T {unit sink, I0} 1220 3292 0 0 0.16 0.16 {}
-T {pcas leaves the mirror units 0.15 V less V_SD than their V_SG, so the input} 1100 3380 0 0 0.16 0.16 {}
+T {pcas leaves the mirror units about 0.1 V less V_SD than their V_SG, so the input} 1100 3380 0 0 0.16 0.16 {}
 T {cascodes keep that much V_SD above their diode connection.} 1100 3405 0 0 0.16 0.16 {}
+T {Wire loads} 2000 2940 0 0 0.35 0.35 {}
+C {capa.sym} 2060 3040 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2060 3010 0 0 {name=l317 lab=lxp}
+C {lab_pin.sym} 2060 3070 0 0 {name=l318 lab=vss}
+C {capa.sym} 2220 3040 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2220 3010 0 0 {name=l319 lab=lxn}
+C {lab_pin.sym} 2220 3070 0 0 {name=l320 lab=vss}
+C {capa.sym} 2380 3040 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2380 3010 0 0 {name=l321 lab=rail}
+C {lab_pin.sym} 2380 3070 0 0 {name=l322 lab=vss}
+C {capa.sym} 2540 3040 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2540 3010 0 0 {name=l323 lab=casc}
+C {lab_pin.sym} 2540 3070 0 0 {name=l324 lab=vss}
+C {capa.sym} 2700 3040 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2700 3010 0 0 {name=l325 lab=half}
+C {lab_pin.sym} 2700 3070 0 0 {name=l326 lab=vss}
+C {capa.sym} 2860 3040 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2860 3010 0 0 {name=l327 lab=pcas}
+C {lab_pin.sym} 2860 3070 0 0 {name=l328 lab=vss}
+C {capa.sym} 3020 3040 0 0 {name=Cw7 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3020 3010 0 0 {name=l329 lab=pbias_trim}
+C {lab_pin.sym} 3020 3070 0 0 {name=l330 lab=vss}
+C {capa.sym} 3180 3040 0 0 {name=Cw8 m=1 value=30f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3180 3010 0 0 {name=l331 lab=nbias_trim}
+C {lab_pin.sym} 3180 3070 0 0 {name=l332 lab=vss}
+C {capa.sym} 3340 3040 0 0 {name=Cw9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 3340 3010 0 0 {name=l333 lab=vpre}
+C {lab_pin.sym} 3340 3070 0 0 {name=l334 lab=vss}
