@@ -516,31 +516,3 @@ C {lab_pin.sym} 1160 3300 2 1 {name=l316 lab=vss}
 T {unit sink, I0} 1220 3292 0 0 0.16 0.16 {}
 T {pcas leaves the mirror units about 0.1 V less V_SD than their V_SG, so the input} 1100 3380 0 0 0.16 0.16 {}
 T {cascodes keep that much V_SD above their diode connection.} 1100 3405 0 0 0.16 0.16 {}
-T {Wire loads} 2000 2940 0 0 0.35 0.35 {}
-C {capa.sym} 2060 3040 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2060 3010 0 0 {name=l317 lab=lxp}
-C {lab_pin.sym} 2060 3070 0 0 {name=l318 lab=vss}
-C {capa.sym} 2220 3040 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2220 3010 0 0 {name=l319 lab=lxn}
-C {lab_pin.sym} 2220 3070 0 0 {name=l320 lab=vss}
-C {capa.sym} 2380 3040 0 0 {name=Cw3 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2380 3010 0 0 {name=l321 lab=rail}
-C {lab_pin.sym} 2380 3070 0 0 {name=l322 lab=vss}
-C {capa.sym} 2540 3040 0 0 {name=Cw4 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2540 3010 0 0 {name=l323 lab=casc}
-C {lab_pin.sym} 2540 3070 0 0 {name=l324 lab=vss}
-C {capa.sym} 2700 3040 0 0 {name=Cw5 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2700 3010 0 0 {name=l325 lab=half}
-C {lab_pin.sym} 2700 3070 0 0 {name=l326 lab=vss}
-C {capa.sym} 2860 3040 0 0 {name=Cw6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2860 3010 0 0 {name=l327 lab=pcas}
-C {lab_pin.sym} 2860 3070 0 0 {name=l328 lab=vss}
-C {capa.sym} 3020 3040 0 0 {name=Cw7 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3020 3010 0 0 {name=l329 lab=pbias_trim}
-C {lab_pin.sym} 3020 3070 0 0 {name=l330 lab=vss}
-C {capa.sym} 3180 3040 0 0 {name=Cw8 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3180 3010 0 0 {name=l331 lab=nbias_trim}
-C {lab_pin.sym} 3180 3070 0 0 {name=l332 lab=vss}
-C {capa.sym} 3340 3040 0 0 {name=Cw9 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 3340 3010 0 0 {name=l333 lab=vpre}
-C {lab_pin.sym} 3340 3070 0 0 {name=l334 lab=vss}
