@@ -61,20 +61,20 @@ set devices {
     Dps1   pfet_01v8       1    20   vdda    vdda        vdda    vdda
     Dps2   pfet_01v8       1    20   vdda    vdda        vdda    vdda
 
-    Mnd1p  nfet_01v8       4    8    ndxp    nxp         vss     vss
-    Mnd2p  nfet_01v8       4    8    ndxp    nxp         vss     vss
-    Mnm1p  nfet_01v8       4    8    no1xp   nxp         vss     vss
-    Mnm2p  nfet_01v8       4    8    no2xp   nxp         vss     vss
-    Mnm3p  nfet_01v8       4    8    no3xp   nxp         vss     vss
-    Mnm4p  nfet_01v8       4    8    no4xp   nxp         vss     vss
-    Mnd1n  nfet_01v8       4    8    ndxn    nxn         vss     vss
-    Mnd2n  nfet_01v8       4    8    ndxn    nxn         vss     vss
-    Mnm1n  nfet_01v8       4    8    no1xn   nxn         vss     vss
-    Mnm2n  nfet_01v8       4    8    no2xn   nxn         vss     vss
-    Mnm3n  nfet_01v8       4    8    no3xn   nxn         vss     vss
-    Mnm4n  nfet_01v8       4    8    no4xn   nxn         vss     vss
-    Dnm1   nfet_01v8       4    8    vss     vss         vss     vss
-    Dnm2   nfet_01v8       4    8    vss     vss         vss     vss
+    Mnd1p  nfet_01v8       2    4    ndxp    nxp         vss     vss
+    Mnd2p  nfet_01v8       2    4    ndxp    nxp         vss     vss
+    Mnm1p  nfet_01v8       2    4    no1xp   nxp         vss     vss
+    Mnm2p  nfet_01v8       2    4    no2xp   nxp         vss     vss
+    Mnm3p  nfet_01v8       2    4    no3xp   nxp         vss     vss
+    Mnm4p  nfet_01v8       2    4    no4xp   nxp         vss     vss
+    Mnd1n  nfet_01v8       2    4    ndxn    nxn         vss     vss
+    Mnd2n  nfet_01v8       2    4    ndxn    nxn         vss     vss
+    Mnm1n  nfet_01v8       2    4    no1xn   nxn         vss     vss
+    Mnm2n  nfet_01v8       2    4    no2xn   nxn         vss     vss
+    Mnm3n  nfet_01v8       2    4    no3xn   nxn         vss     vss
+    Mnm4n  nfet_01v8       2    4    no4xn   nxn         vss     vss
+    Dnm1   nfet_01v8       2    4    vss     vss         vss     vss
+    Dnm2   nfet_01v8       2    4    vss     vss         vss     vss
     Mndc1p nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
     Mndc2p nfet_01v8       4    1    nxp     nbias_trim  ndxp    vss
     Mnc1p  nfet_01v8       4    1    xp      nbias_trim  no1xp   vss
@@ -136,16 +136,17 @@ set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
 # Capacitor array: a checkerboard core (xp where row + column is even) in a
 # ring of dummy units. The listed cells are made dummies or moved to the other
 # array, so that each state node has its count of units and both arrays keep
-# one centroid, which the script checks. With 22 units a side, the centre of
-# a 5 x 9 core is the one dummy inside.
+# one centroid, which the script checks. With 23 units a side no pattern can
+# map onto itself under a half turn, so a 7 x 7 core gives up its centre and
+# two corners to dummies and trades three cells to balance the centroids.
 set cap_w       30
 set cap_l       29.2
-set cap_rows    5
-set cap_cols    9
-set cap_units   22
-set cap_dummies {{2 4}}
-set cap_to_xp   {}
-set cap_to_xn   {}
+set cap_rows    7
+set cap_cols    7
+set cap_units   23
+set cap_dummies {{3 3} {0 0} {6 6}}
+set cap_to_xp   {{2 3} {4 5}}
+set cap_to_xn   {{3 5}}
 
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
