@@ -1,34 +1,94 @@
-integrator: common-mode gain and differential leak of one integrator
+integrator: common-mode gain and differential leak of the drawn integrator alone
 * ==============================================================================
-* integrator.sp    DC weights of one log_integrator
+* integrator.sp    DC weights of one log_integrator, kit-device fixtures
 * ==============================================================================
 
-* The integrator is wired as integrator 1 of the core (damping and injection
-* off). Its input lifts are drawn as in the compressor (one lift unit), its
-* feedback lifts as in an integrator (two lift units), and the project's
-* expander reads its states as currents.
+* The integrator is the only block of the project here, so the bench also serves
+* the drawn cell on its own. Bias lines come from unit diodes fed with the unit
+* currents of the bias mirror, and the drain rail, cascode and injection lines
+* from kit-device copies of the replica's branches. The unit currents follow
+* the square of the absolute temperature, as the reference's do within 2% at
+* tt, slow and fast.
 
 .param state_u=26n ac_p=1 ac_n=-1 fb_p=0 fb_n=0
+.param unit_trim=8.3n
+.param unit_fixed=13.2n
 
 * ------------------------------------------------------------------------------
-* Supply and controls
+* Supply and bias lines
 * ------------------------------------------------------------------------------
 
 vdda vdda 0 {vdd}
-ven  en_src 0 {vdd}
-ren  en_src bias_en 1k
 vpre pre 0 0
-vlow low 0 0
+vvpre vpre_a 0 0
+
+xptrim pbias_trim pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+biptrim pbias_trim 0 i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
+xntrim nbias_trim nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+bintrim vdda nbias_trim i = {unit_trim}*pwr((temper + 273.15)/300.15, 2)
+xpfixed pbias_fixed pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+bipfixed pbias_fixed 0 i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
+xnfixed nbias_fixed nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+binfixed vdda nbias_fixed i = {unit_fixed}*pwr((temper + 273.15)/300.15, 2)
 
 * ------------------------------------------------------------------------------
-* Bias, drain rail and cascode line of the core
+* Injection, cascode and drain rail, as in the replica
 * ------------------------------------------------------------------------------
 
-xreference vdda 0 bias_en iref bias_reference
-xmirror    vdda 0 bias_en low low vdda low iref
-+          pbias_trim nbias_trim pbias_fixed nbias_fixed bias_mirror
-xreplica   vdda 0 bias_en pre vpre_a vpre_y inject rail casc
-+          pbias_trim nbias_trim pbias_fixed nbias_fixed precharge_replica
+xbs1 bmid pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbs2 bnode pbias_fixed bmid vdda sky130_fd_pr__pfet_01v8 w=1 l=12.45
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbd bnode bnode 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xbls inject pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xbl inject inject bnode bnode sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xblk bnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+xqf1 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xqf2 qnode pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xqd qnode qnode 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xqls qlift pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xql qlift qlift qnode qnode sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xqlk qnode nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcs casc pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcd casc casc qlift qlift sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xck qlift nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+xr1 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr2 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr3 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr4 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr5 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr6 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr7 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xr8 vdda casc rail rail sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xrb rail nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ------------------------------------------------------------------------------
 * Input and feedback states, unit diodes with unit lifts
@@ -75,10 +135,17 @@ xdut vdda 0 lu_p lu_n ly_n ly_p a_p a_n la_p la_n 0 0 pre vpre_a rail casc
 +    pbias_trim nbias_trim ly_n ly_p log_integrator
 
 * ------------------------------------------------------------------------------
-* State readout, the output expander into a held drain
+* State readout, expander devices into a held drain
 * ------------------------------------------------------------------------------
 
-xreadout 0 casc a_p a_n read_p read_n exp_expander
+xcp read_p casc dp 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xop dp a_p 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xcn read_n casc dn 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xon dn a_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 vread_p drain read_p 0
 vread_n drain read_n 0
 vdrain  drain 0 0.9
