@@ -13,13 +13,13 @@ C {ipin.sym} -480 -190 0 0 {name=p4 lab=cm_sense}
 C {opin.sym} -480 -160 0 0 {name=p5 lab=cm_ctrl}
 C {ipin.sym} -480 -130 0 0 {name=p6 lab=nbias_fixed}
 C {ipin.sym} -480 -100 0 0 {name=p7 lab=pbias_fixed}
-T {Tail, 6 fixed units} -200 -330 0 0 0.3 0.3 {}
+T {Tail, 5 fixed units} -200 -330 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -240 0 0 {name=MT1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -270 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -220 -240 0 0 {name=l2 lab=pbias_fixed}
 C {lab_pin.sym} -180 -210 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} -180 -240 0 1 {name=l4 lab=vdda}
-T {78 nA total} -230 -200 0 0 0.16 0.16 {}
+T {65 nA total} -230 -200 0 0 0.16 0.16 {}
 C {sky130_fd_pr/pfet_01v8.sym} -70 -240 0 0 {name=MT2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -50 -270 0 1 {name=l5 lab=vdda}
 C {lab_pin.sym} -90 -240 0 0 {name=l6 lab=pbias_fixed}
@@ -40,11 +40,6 @@ C {lab_pin.sym} 340 -270 0 1 {name=l17 lab=vdda}
 C {lab_pin.sym} 300 -240 0 0 {name=l18 lab=pbias_fixed}
 C {lab_pin.sym} 340 -210 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 340 -240 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 450 -240 0 0 {name=MT6 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 470 -270 0 1 {name=l21 lab=vdda}
-C {lab_pin.sym} 430 -240 0 0 {name=l22 lab=pbias_fixed}
-C {lab_pin.sym} 470 -210 0 1 {name=l23 lab=tail}
-C {lab_pin.sym} 470 -240 0 1 {name=l24 lab=vdda}
 T {Input pair} -200 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -40 0 0 {name=MP1 W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 -70 0 1 {name=l49 lab=tail}
