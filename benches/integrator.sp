@@ -182,6 +182,12 @@ ac lin 1 10m 10m
 let cm_gain = real(i(vread_p) + i(vread_n))/2
 set cm_gain = "$&cm_gain"
 
+* The same gain in log terms, 2 dV(a)/dV(u) for the prototype's A = 2U. It
+* leaves out the readout unit, whose slope at the A level differs from the
+* input diode's at the U level.
+let cm_gain_log = real(v(a_p) + v(a_n))/real(v(u_p) + v(u_n))*2
+set cm_gain_log = "$&cm_gain_log"
+
 * feedback weight against the input weight, differential drive on the y lifts
 alterparam ac_p=0
 alterparam ac_n=0
@@ -194,6 +200,7 @@ set fb_weight = "$&fb_weight"
 
 if $state_ok
   echo "cm_gain = $cm_gain"
+  echo "cm_gain_log = $cm_gain_log"
   echo "dm_leak = $dm_leak"
   echo "fb_weight = $fb_weight"
   echo "state_ratio = $state_ratio"

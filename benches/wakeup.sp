@@ -4,10 +4,10 @@ wakeup: supply ramp under PD, power-down current, wake-up and settling
 * ==============================================================================
 
 * One transient holds three wake-ups, because the co-simulated sequencer
-* cannot be restarted by a reset. PD falls at 0.3, 4.5 and 8.7 ms, and the
+* cannot be restarted by a reset. PD falls at 0.3, 4.7 and 9.1 ms, and the
 * static input moves to m = +0.9 and then -0.9 while PD is high. Each wake-up
 * lasts long enough for the supply current to be read 1 to 2 ms after READY.
-.param t_release=300u t_hold=1 t_again=4.2m m_static=0.9
+.param t_release=300u t_hold=1 t_again=4.4m m_static=0.9
 .csparam t_again=t_again
 .include benches/include/ip_fixture.spice
 .include benches/include/measure.spice

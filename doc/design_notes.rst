@@ -77,13 +77,74 @@ was designed, with ideal bias stand-ins around the block.
    0.40 V) and the state devices (near 0.46 V) do not follow the same
    exponent, which gives the E- cross cell a small-signal weight unlike the
    self sink's. The old cut hid this behind its own common-mode weight error.
-   The leak is not corrected yet. A weight offset of about +0.06 I0 on the E-
-   cell cancels it in a scratch run (+0.22 dB, Q 0.74), at the cost of a 4%
-   lower A state.
+   Note 1.10 gives the cause that runs of one integrator alone found, which
+   was mostly elsewhere.
 
 1.9 Slow E- mirror
    An NMOS 1:3 mirror at L = 20 put a pole near 8 kHz on the state node and
    lowered f0 to 883 Hz. The mirror is W=2 L=4.
+
+1.10 Leak of integrator 1 found
+   A run of one integrator alone (integrator bench, with a split of the
+   differential admittance at xp by device) gave a leak of 0.070 I0 at tt,
+   nearly flat against state level (0.067 at 13 nA, 0.074 at 52 nA). Two
+   thirds came from the E- chain, whose small-signal ratio sat 1.5% under its
+   large-signal 1.513 because the mirror diodes' V_DS followed their current
+   while the outputs' did not. A quarter came from the E+ devices (I0/2 per
+   unit) and the E- device (I0) running at unlike densities, with gm/I of
+   0.663 against 0.654. The rest was drain conductance. Longer mirrors (L=8)
+   and wider units alone gave 0.065 I0. Wide-swing cascodes on both mirrors
+   and two-unit lifts (every translinear unit at I0/2) gave 0.018 to 0.022 I0,
+   and the W=16 L=4 unit then 0.003 to 0.010 I0 over the corners. The
+   passband gain is -0.26 dB at tt (function bench, schematic).
+
+1.11 Shared mirror for the self and cross terms
+   With separate mirrors the sigma of gain_dm over 30 mismatch samples was
+   9.9% at tt, and the E- mirror devices gave the largest terms (cmrr bench
+   and a sensitivity run by device). A self unit, gated by the node's own
+   lift, now feeds the same mirror of gain 2 as the cross unit and replaces
+   the self sink, so a ratio error of the mirror moves only the common-mode
+   loss and no longer the differential leak. The sigma fell to 6.1%, and to
+   4.3% with the W=16 L=4 unit. The W=1 L=20 lift sources and sinks now give
+   the largest terms.
+
+1.12 Lift sink cascode
+   A cascode on the lift sink dropped the sink's V_DS from 0.47 V to 0.14 V,
+   so it returned about 4% less than I0 and the leak went to -0.04 I0
+   (integrator bench, every corner). The sink keeps its drain on the state
+   node, near the V_DS of its bias diode.
+
+1.13 PMOS cascode bias at the fast, hot, high-R corner
+   With W=2 L=2 top diodes in the pcas stack the PMOS mirror units sat at
+   0.11 V of V_SD, in triode, and the leak swung to -0.016 I0 (integrator
+   bench at ff_hot_high). The top diodes are W=2 L=4.
+
+1.14 Output common-mode shift
+   The shift came from the same E- chain as the leak of note 1.10, whose
+   gain moved with its current, so a tone raised the mean of the states and
+   put a 400 Hz term on them. The wide-swing mirrors and the shared mirror of
+   note 1.11 cut it from 0.71 / 0.97 / 0.66 / 1.14% to 0.15 / 0.25 / 0.14 /
+   0.28% at tt / slow / fast / ff_hot_high (distortion bench, schematic).
+
+1.15 Precharge after the unit change
+   With the old replica ratios the states sat 1.7 mV (A) and 1.8 mV (Y)
+   under their settled levels after precharge (operating point of the core
+   with pre high, and the wakeup bench). At 31 and 32 fixed units over 8 and
+   16 replica diodes they land 0.4 and 0.5 mV low.
+
+1.16 Common-mode gain read through one unit
+   The integrator bench reads the common-mode gain as 0.936 to 0.940 at every
+   corner, on the schematic and on the extracted cell alike, against 1 for
+   the prototype. An operating-point run with a 1% step of both inputs
+   (scratch run of the bench) showed the cell itself exact in log terms: the
+   state voltage moved by 0.498 of the input diode's step, against 0.5 for
+   A = U + F, and the node currents balanced to 0.1 pA. The loss is in the
+   readout. The state is read as the current of one W=16 L=4 unit at 51 nA,
+   whose slope is 40.4 mV a neper, while the input diode runs at 26 nA with
+   39.1 mV. The kit's unit is not one exponential over that factor of two.
+   The bench now also prints cm_gain_log, the same gain in log terms (0.993
+   at every corner), and the row stays on cm_gain. A wider unit at a lower
+   density is the next step, and it changes every translinear device.
 
 2. Bias
 -------
@@ -146,15 +207,43 @@ was designed, with ideal bias stand-ins around the block.
 3.4 Loop gain at 50 Hz
    The correction gates load cm_ctrl with about 19 pF, not the 10 pF of the
    plan. With a 6-unit tail the loop crossed unity at 4.3 kHz and gave 38.4 dB
-   at 50 Hz, which would not hold a 40 dB CMRR. The tail is 12 fixed units
-   (156 nA), which gives 43.8 dB at 50 Hz and 68 degrees of phase margin at tt
-   (cmfb_loop bench).
+   at 50 Hz, which would not hold a 40 dB CMRR. A 12-unit tail gave 42.5 to
+   44.2 dB, and the worst of 30 mismatch samples read 41.6 dB at the fast
+   corner (cmrr bench). The crossing could not rise further, because the
+   margin fell to 60 degrees near 11 kHz (scratch sweeps of the cmfb_loop
+   deck). The channel charge of three-high correction stacks lagged 25 to 40
+   degrees at 10 to 16 kHz, the 1 pF upstream capacitance on inp put a pole
+   near 85 kHz, and the OTA mirror cost about 9 degrees. The cm_sense diodes
+   now carry U, because two fixed sinks take U off the summed 2U copy, which
+   doubles the sense swing at no current. The correction stacks are two-high
+   W=52 L=20 (2,080 um2 a side, the same matching), the reference is two fixed
+   units and the load 3 x W=1 L=10. See note 3.7 for the tail.
 
 3.5 Shorted labels
    Two devices' labels landed on the same coordinates in a schematic, and
    xschem joined a reference device to the tail without an error in the
    netlist. The devices were moved apart and every device line of the netlist
    was checked.
+
+3.6 Loop-gain spread under mismatch
+   The loop gain goes as I_corr/U, with I_corr = I_in + 2 units - U, so an
+   error in U moves it 2.3 times as fast. Its sigma at 50 Hz was 1.0 to
+   1.15 dB (30-seed scratch runs of the cmfb_loop deck). Four-unit cm_sense
+   and reference diodes, an 8-a-side sense mirror and an 8-a-side OTA pair
+   bring it to 0.70 dB. The sense replicas still contribute.
+
+3.7 Margin at the fast, hot, high-R corner
+   With a 7-unit tail and three-high stacks the margin was 58.8 degrees at
+   ff_hot_high, where the lower bias raises the sense gain while the diode
+   poles slow down. Two-high stacks and a 6-unit tail gave 60.9 degrees
+   (cmfb_loop bench). A review of the change found that the cm_sense and
+   sense nets kept their old wire-load estimates although their fan-out had
+   doubled, and that the margin dipped under 60 degrees at ss, 70 C. With
+   the estimates raised to 100 fF on cm_sense and 40 fF on sense, the 6-unit
+   tail gave 58.2 to 60.6 degrees at tt, slow and fast. The tail is 5 units
+   (65 nA), which gives 60.7 to 66.7 degrees and 43.7 to 44.1 dB at 50 Hz at
+   the three corners and the four crossings (cmfb_loop bench, make
+   crossings configuration).
 
 4. Sequencer co-simulation
 --------------------------
@@ -178,6 +267,19 @@ was designed, with ideal bias stand-ins around the block.
    sequencer froze before READY, and the distortion bench found no READY edge.
    The clock now stops at 72.75 periods (2.22 ms), and the rest window and the
    tone start moved to 3.0 and 3.5 ms.
+
+4.4 Kick when fast falls
+   After the signal path was resized the wake-up error at the slow corner
+   read 0.96% of full scale (wakeup bench, schematic). A scratch run of the
+   first wake-up showed the output 0.76% high while fast was up, then 3.7%
+   low 50 us after fast fell, decaying with the slow common-mode pole (415 us
+   at slow). The trimmed source and sink lines settle at different speeds,
+   so their skew puts about 50 fC on each state node (design review C5).
+   Fewer fast cycles left the differential steps unsettled (8 fast of 38
+   gave 1.75% at m = 0.9, 12 gave 1.14%). The settling phase is 41 cycles
+   with 16 fast, which gives 0.78% at slow with READY at 1.92 ms. The tone
+   benches stop the clock at 75.75 periods (2.31 ms) and each wake-up of the
+   wakeup bench lasts 4.4 ms. The kick itself is not cured yet.
 
 5. Limits missed on the way
 ---------------------------
@@ -207,7 +309,139 @@ was designed, with ideal bias stand-ins around the block.
 
 5.2 dynamic_range (stretch, at least 55 dB)
    The noise bench gave 50.6 dB at tt, 49.9 dB at slow and 48.9 dB at fast on
-   the first cut, and 48.5, 49.5 and 47.3 dB on the current cut. The .noise
-   estimate of the output noise is 93 to 121 pA rms from 0.5 Hz to 1 kHz on the
-   current cut, three to four times the 26 pA of shot noise in the plan. Its
-   sources have not been split yet.
+   the first cut, and 48.5, 49.5 and 47.3 dB on the second. The .noise
+   estimate of the output noise was 93 to 121 pA rms from 0.5 Hz to 1 kHz,
+   three to four times the 26 pA of shot noise in the plan. The bench now
+   ranks the ten largest device totals. On the second cut the two diodes of
+   integrator 1's E- NMOS mirror gave 44.6 pA rms each (mostly flicker) of
+   105.7 pA at tt. Attempts on the noise bench at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Dynamic range
+      * - 1
+        - shared E- mirror of gain 2, W=16 L=4 translinear unit (note 1.11)
+        - 49.1 dB (98.8 pA)
+      * - 2
+        - as 1, E- NMOS mirror units W=4 L=8
+        - 51.4 dB (76.5 pA), dropped because the wakeup bench then read
+          1.19% of wake-up error at tt
+      * - 3
+        - as 1, E- NMOS mirror units W=8 L=16
+        - 52.3 dB, dropped because the cutoff fell to 854 Hz at tt
+
+5.3 cmrr_mismatch, aim of 43 dB on every sample
+   The locked row is 40 dB. The aim of 43 dB was set for margin. Attempts on
+   the cmrr bench, 30 samples, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Worst sample
+      * - 1
+        - doubled sense swing, 7-unit tail, 2-unit reference, load L=10
+        - 41.8 dB at tt (sample 12, common to common)
+      * - 2
+        - as 1, 4-unit diodes, 8-a-side sense mirror and OTA pair
+        - 45.6 / 45.6 / 45.5 dB at tt / slow / fast (met)
+      * - 3
+        - as 2, two-high W=52 L=20 stacks and a 6-unit tail (note 3.7)
+        - common to common at least 45.7 dB, but 41.5 / 40.8 / 42.6 dB at
+          tt / slow / fast from sample 26, common to differential
+
+   The last figure came before the signal path was resized, which changes
+   every draw. The figures of the merged design are in section 7.
+
+5.4 gain_spread (stretch, sigma of gain_dm at most 3% of the mean)
+   Attempts on the cmrr bench, 30 samples at tt, schematic:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Sigma
+      * - 1
+        - second cut
+        - 9.9%
+      * - 2
+        - shared E- mirror (note 1.11)
+        - 6.1%
+      * - 3
+        - W=16 L=4 translinear unit
+        - 4.3%
+
+   The W=1 L=20 lift sources and sinks of the trimmed lines now give the
+   largest terms, and larger units there change the bias mirror and every
+   block on the trimmed lines.
+
+5.5 cm_shift, aim of 0.7% at every corner and crossing
+   Distortion bench, and a 15 ms core-alone tone run from the operating
+   point that reproduced the bench within 0.02 points:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Change
+        - tt / slow / fast / ff_hot_high
+      * - 1
+        - second cut (note 1.8)
+        - 0.71 / 0.97 / 0.66 / 1.14%
+      * - 2
+        - wide-swing mirrors, two-unit lifts (core run)
+        - 0.23 / 0.34 / 0.29 / 0.60%
+      * - 3
+        - shared mirror, W=16 L=4 unit (bench)
+        - 0.15 / 0.25 / 0.14 / 0.27% (met)
+
+5.6 integrator_cm_gain (own row, 0.95 to 1.05)
+   Integrator bench on the extracted cell: 0.940 / 0.936 / 0.939 / 0.939 at
+   tt / slow / fast / ff_hot_high, the same as the schematic. Note 1.16 gives
+   the cause. One attempt so far.
+
+6. Layout of the integrator
+---------------------------
+
+6.1 Row judged on the schematic
+   The first integrator bench fed the cell from the bias reference, mirror,
+   replica and expander, which have no layout, so signoff judged the row on
+   the schematic. The bench now feeds the cell from kit devices with unit
+   currents. It read 0.935 against 0.933 with the real bias blocks (integrator
+   bench at tt, extracted cell).
+
+6.2 Helper subcircuits in the bench
+   Kit devices wrapped in small helper subcircuits of the bench read a
+   threshold 2.4 mV higher at the slow corner (1.0281 V against 1.0256 V), and
+   cm_gain moved from 0.929 to 0.915 at slow and from 0.931 to 0.962 at fast.
+   The cause was not isolated. The bench's bias fixtures are written as plain
+   kit instances.
+
+6.3 Metal over the MIM top plate
+   The first extraction gave 2.12 and 2.21 pF of wiring on xp and xn. A
+   one-unit extraction showed 77 fF a unit (4.3% over the kit model), because
+   Magic counts metal4 over the top plate as coupling to the metal3 bottom
+   plate. The top contacts cover 5% of each plate, the state tracks are
+   narrower and a metal3 comb replaces the sheet under the array. The wiring
+   is 0.84 and 0.88 pF (signoff extract).
+
+6.4 Long internal wires of the E- mirrors
+   The first cut routed the mirrors' internal nets to trunks at the far left
+   and lowered the cutoff to 921 Hz against 982 Hz on the schematic (response
+   bench at tt). The internal nets run on metal4 trunks beside their devices,
+   which gives 950 against 981 Hz.
+
+6.5 Metal2 spacing at the body taps
+   The body via at a guard-ring corner sat 0.07 um from a source via of the
+   same net on another track (42 KLayout and 252 Magic metal2 markers). The
+   body tap moved 0.2 um outward.
+
+6.6 Centroid of two 23-unit arrays
+   An odd count a side cannot map onto itself under a half turn, so the 7 x 7
+   core holds three dummies and three swapped cells, which put both centroids
+   on cell (3, 3). The script checks the counts and centroids.

@@ -98,7 +98,7 @@ A second reading of the plan found the two cases below. Both held for the plan.
      - Precharge sets both A nodes and both Y nodes equal, so a static
        differential input must settle from zero within the 32 settle cycles.
        At 0.77 kHz the Butterworth step leaves about 4% of the step at READY.
-     - The sequencer raises a fast line for the first 16 of 38 settle cycles, which
+     - The sequencer raises a fast line for the first 16 of 41 settle cycles, which
        doubles every trimmed weight current and so doubles the cutoff without
        moving the quiescent states. The wakeup bench runs static inputs at
        m = 0, +0.9 and -0.9.
@@ -167,3 +167,117 @@ reviewer did not see.
        0.6 uA for 244 us.
      - The row is read from 1 to 2 ms after READY, with the clock running.
      - supply_current
+
+4. Findings of the corner and mismatch review
+---------------------------------------------
+
+The first cut was run at the locked corners, with 30 mismatch samples at each
+of them, and at four crossings of the ranges, all on the schematic. The
+findings below are those runs' figures. Each fix was made at its cause in the
+circuit, and no row or window was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - high
+     - At ff, 1.98 V, 70 C with high R and C the output common-mode shift
+       is 1.14% (limit 1%). With the tone on, the common-mode mean rises and
+       carries a 400 Hz term, both second order in the signal.
+     - The E- chain's gain moved with its current. Wide-swing cascoded
+       mirrors and one shared mirror for the self and cross terms (design
+       notes 1.10, 1.11 and 1.14). The crossing is a fourth corner,
+       ff_hot_high, of the project's configuration.
+     - cm_shift at ff_hot_high and every corner
+   * - M2
+     - medium
+     - The cutoff reaches 743 Hz at ff_hot_high and 1331 Hz at ss, 1.62 V,
+       0 C with low R and C, inside 0.7 to 1.4 kHz but with 5 to 6% left.
+     - None in the circuit. Both crossings run every row or bench (the
+       first in CI, the second in the crossing runs).
+     - cutoff at ff_hot_high; make crossings (section 7 of the design
+       notes)
+   * - M3
+     - medium
+     - The passband gain is -0.85 dB at tt against a limit of -1 dB, from a
+       differential leak of about 0.07 I0 in integrator 1.
+     - The leak came mostly from the E- mirror chain (design notes 1.10).
+       Cascoded mirrors, two-unit lifts and a W=16 L=4 unit give 0.003 to
+       0.010 I0.
+     - function_typical; integrator bench (dm_leak)
+   * - M4
+     - medium
+     - The output common-mode shift is 0.97% at the slow corner.
+     - As M1.
+     - cm_shift
+   * - M5
+     - medium
+     - Under mismatch the rejection is 41.6 dB at fast and 42.5 dB at tt
+       (sample 14), limited by the 42.4 to 44.2 dB of loop gain at 50 Hz.
+     - Doubled sense swing, larger sense and reference devices, two-high
+       correction stacks (design notes 3.4 to 3.7).
+     - cmrr_mismatch at tt, slow and fast
+   * - M6
+     - low
+     - The differential gain under mismatch spreads with a sigma of 8 to
+       11% of its mean, from 8 um2 translinear devices and mirrors.
+     - Shared E- mirror and a W=16 L=4 unit (design notes 1.11). 4.3% at tt,
+       above the 3% aim.
+     - gain_spread (stretch)
+   * - M7
+     - low
+     - The output noise is three times the plan's estimate and its sources
+       were not known.
+     - The noise bench ranks the ten largest device totals. The E- NMOS
+       mirror leads (design notes 5.2).
+     - dynamic_range (stretch), noise bench log
+
+5. Review of the changes to the common-mode loop
+------------------------------------------------
+
+The change to the common-mode loop (cm_sense diodes at U with two fixed
+sinks, four-unit diodes, an 8-a-side sense mirror and OTA pair, two-high
+correction stacks and a smaller tail) was given, with the specification alone,
+to a reviewer who had no part in it. The reviewer worked by arithmetic and
+scratch ngspice decks with ideal bias sources. The findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - low
+     - The phase margin falls to 57 degrees at ss, 1.62 V, 70 C, under the
+       60 degrees aimed for (the limit is 45), because cm_sense has half the
+       transconductance and twice the capacitance.
+     - The tail is 5 units, which gives 60.7 to 66.7 degrees at every corner
+       and crossing (design notes 3.7).
+     - cmfb_phase_margin at every corner; make crossings (ss_hot_high)
+   * - L2
+     - low
+     - The wire-load estimates of cm_sense and sense were not raised,
+       although their fan-out doubled. Each added 0.5 pF costs 2.5 to 3
+       degrees.
+     - 100 fF on cm_sense and 40 fF on sense until the blocks are drawn.
+     - cmfb_phase_margin
+   * - L3
+     - medium
+     - At the slow corner U is about 21 nA, so a full-scale input leaves the
+       input diode with about 1 nA, and the spread of U under mismatch (9% in
+       the reviewer's 30 samples) cuts it off in about half the parts. This
+       was so before the change (design review C4).
+     - None yet. No row is at full scale under mismatch. The full-scale THD
+       row holds the nominal part.
+     - full_scale_thd at the slow corner (nominal only); open
+
