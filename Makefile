@@ -73,7 +73,8 @@ crossings: netlist rtl layout
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/runs \
-	    2>&1 | tee build/crossings/crossings.log
+	    >build/crossings/crossings.log 2>&1; \
+	    status=$$?; cat build/crossings/crossings.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -279,7 +279,18 @@ was designed, with ideal bias stand-ins around the block.
    gave 1.75% at m = 0.9, 12 gave 1.14%). The settling phase is 41 cycles
    with 16 fast, which gives 0.78% at slow with READY at 1.92 ms. The tone
    benches stop the clock at 75.75 periods (2.31 ms) and each wake-up of the
-   wakeup bench lasts 4.4 ms. The kick itself is not cured yet.
+   wakeup bench lasts 4.4 ms. With the extracted integrators the error was
+   then 0.95% at ff_hot_high, where the cutoff is lowest. Scratch runs of the
+   first wake-up at ff_hot_high with 2 pF added to each trimmed line moved
+   the kick from -4.2% to -5.9% for nbias_trim and not at all for
+   pbias_trim, so the sink line, which follows the source line through a
+   copy, lags it. Its diode is now 8 units fed by 8 sources (twice the gm,
+   33 nA more at tt), which gives a kick of -3.3% and a worst error of 0.83%
+   at ff_hot_high (wakeup bench, extracted integrators). The rest of the
+   kick has another cause, not found yet. The crossing ss_hot_high then read
+   1.07% (section 7), and the settling phase became 42 cycles with 15 fast
+   (section 5.7). READY rises 1.95 ms after PD falls, and the tone benches
+   stop the clock at 76.75 periods (2.34 ms).
 
 5. Limits missed on the way
 ---------------------------
@@ -405,6 +416,27 @@ was designed, with ideal bias stand-ins around the block.
    tt / slow / fast / ff_hot_high, the same as the schematic. Note 1.16 gives
    the cause. One attempt so far.
 
+5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
+   Wakeup bench at ss, 1.62 V, 70 C with high R and C, extracted integrators,
+   and scratch copies of its deck with the sequencer compiled for other
+   counts:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Fast and settle cycles
+        - Worst error
+      * - 1
+        - 16 of 41 (READY at 1.92 ms)
+        - 1.07%
+      * - 2
+        - 16 of 42, 16 of 43, 14 of 41
+        - 1.03%, 0.95% (READY at 1.98 ms), 0.90% (but 1.00% at ff_hot_high)
+      * - 3
+        - 15 of 42 (READY at 1.95 ms)
+        - 0.87%, and at most 0.77% at every other corner and crossing (met)
+
 6. Layout of the integrator
 ---------------------------
 
@@ -445,3 +477,102 @@ was designed, with ideal bias stand-ins around the block.
    An odd count a side cannot map onto itself under a half turn, so the 7 x 7
    core holds three dummies and three swapped cells, which put both centroids
    on cell (3, 3). The script checks the counts and centroids.
+
+7. Crossings of the ranges
+--------------------------
+
+``make crossings`` runs each block's shortest bench once, outside CI, at four
+crossings of the ranges. The corners are ss_cold_low (ss, 1.62 V, 0 C, low R
+and C), ff_hot_lowvdd (ff, 1.62 V, 70 C, low R and C), ff_hot_high (ff, 1.98 V,
+70 C, high R and C) and ss_hot_high (ss, 1.62 V, 70 C, high R and C). The
+table below holds the run made after the nbias_trim change of note 4.4, with
+the extracted integrators and every other block as a schematic. The rejection
+is the nominal part, without mismatch samples, and the supply current is
+printed only, because its row is judged at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_low
+     - ff_hot_lowvdd
+     - ff_hot_high
+     - ss_hot_high
+   * - Cutoff (Hz)
+     - 1286
+     - 1183
+     - 719.7
+     - 753.8
+   * - DC gain (dB)
+     - -0.24
+     - -0.39
+     - -0.40
+     - -0.36
+   * - CMRR, nominal (dB)
+     - 46.7
+     - 46.7
+     - 47.1
+     - 46.9
+   * - THD at m = 0.5 (dB)
+     - -59.5
+     - -59.1
+     - -58.6
+     - -58.5
+   * - Output common-mode shift (%)
+     - 0.13
+     - 0.12
+     - 0.29
+     - 0.33
+   * - Wake-up error at READY (% of full scale)
+     - 0.53
+     - 0.67
+     - 0.83
+     - 1.07 (missed)
+   * - Same, 15 fast of 42 settle cycles
+     - 0.41
+     - 0.54
+     - 0.77
+     - 0.87
+   * - READY (ms), then with 42 cycles
+     - 1.92, 1.95
+     - 1.92, 1.95
+     - 1.92, 1.95
+     - 1.92, 1.95
+   * - Supply current after READY (uA)
+     - 0.89
+     - 1.05
+     - 0.81
+     - 0.81
+   * - Power-down current (nA)
+     - 0.30
+     - 2.57
+     - 3.88
+     - 1.24
+   * - Common-mode loop phase margin (deg)
+     - 66.7
+     - 65.1
+     - 60.7
+     - 61.5
+   * - Loop gain at 50 Hz (dB)
+     - 43.8
+     - 43.7
+     - 44.1
+     - 44.0
+   * - Reference start-up (us)
+     - 12.0
+     - 14.6
+     - 17.4
+     - 15.4
+   * - Integrator cm_gain / dm_leak (I0)
+     - 0.936 / 0.009
+     - 0.937 / 0.006
+     - 0.939 / 0.003
+     - 0.942 / 0.006
+
+ff_hot_high, where the output common-mode shift once missed, and ss_hot_high,
+where the wake-up error row missed until the sequencer change of section 5.7,
+are corners of the project's configuration, so every row runs at both in CI.
+The second line of wake-up errors comes from the wakeup bench of the crossing
+configuration after that change. The other figures of the table were not run
+again after it, because the change acts only after the precharge.
+

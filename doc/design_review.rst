@@ -98,7 +98,7 @@ A second reading of the plan found the two cases below. Both held for the plan.
      - Precharge sets both A nodes and both Y nodes equal, so a static
        differential input must settle from zero within the 32 settle cycles.
        At 0.77 kHz the Butterworth step leaves about 4% of the step at READY.
-     - The sequencer raises a fast line for the first 16 of 41 settle cycles, which
+     - The sequencer raises a fast line for the first 15 of 42 settle cycles, which
        doubles every trimmed weight current and so doubles the cutoff without
        moving the quiescent states. The wakeup bench runs static inputs at
        m = 0, +0.9 and -0.9.
@@ -280,4 +280,43 @@ scratch ngspice decks with ideal bias sources. The findings are below.
      - None yet. No row is at full scale under mismatch. The full-scale THD
        row holds the nominal part.
      - full_scale_thd at the slow corner (nominal only); open
+
+6. Review of the changes to the integrator
+------------------------------------------
+
+The change to the integrator (W=16 L=4 translinear unit, two-unit lifts, a
+self unit sharing one cascoded mirror of gain 2 with the cross unit, 23-unit
+capacitors, retuned precharge ratios) was given, with the specification alone,
+to a reviewer who had no part in it. The reviewer worked by arithmetic and
+scratch ngspice decks of one cell with ideal bias and held state nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - medium
+     - At ff, 1.98 V, 70 C the pcas stack leaves the PMOS mirror units 0.13 V
+       of V_SD at rest and 0.005 V at a state ratio of 50, so the mirror
+       tops out near 10 I0. At m = 1 the ratio of the Y states stays under
+       0.02 for about 9% of each period, and the missing pull-down raises
+       the state floor. Nothing below m = 0.7 is affected.
+     - Proposed: pcas top diodes back to L=20 with the cascodes at W=4 L=4,
+       which restores the ratio-50 case to the exponential limit. Not made
+       yet, because it moves drawn devices.
+     - full_scale_thd at fast and ff_hot_high; open
+   * - G2
+     - medium
+     - A mismatch between the two sides' shared mirrors (sigma of the gain
+       0.137 in 16 scratch samples) turns the common-mode state into a
+       differential term, because the self term now also passes through the
+       mirror. The old cut had a coefficient of the same order.
+     - None in the circuit. The rejection under mismatch is judged on 30
+       samples at tt, slow and fast. Larger mirror units would reduce it.
+     - cmrr_mismatch
 

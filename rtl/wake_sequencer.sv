@@ -7,8 +7,8 @@
 module wake_sequencer #(
     parameter int BIAS_CYCLES      = 12,
     parameter int PRECHARGE_CYCLES = 8,
-    parameter int FAST_CYCLES      = 16,
-    parameter int SETTLE_CYCLES    = 41
+    parameter int FAST_CYCLES      = 15,
+    parameter int SETTLE_CYCLES    = 42
 ) (
     input  logic clk,
     input  logic pd,
