@@ -533,24 +533,18 @@ foreach data $row_data {
     }
 
     lassign [lindex $tracks $k] - - lower y_lower
-    foreach terminal $lower {
-        lassign $terminal net x dy from
-        set y0 [expr {$centre + $dy}]
-        set y1 [dict get $y_lower $net]
-        stack $x $y0 $from m2
-        wire m2 $x $y0 $x $y1 $stub_width
-        stack $x $y1 m2 m3
-        dict lappend track_ends [list $k lower $net] $x
-    }
     lassign [lindex $tracks [expr {$k + 1}]] upper y_upper
-    foreach terminal $upper {
-        lassign $terminal net x dy from
-        set y0 [expr {$centre + $dy}]
-        set y1 [dict get $y_upper $net]
-        stack $x $y0 $from m2
-        wire m2 $x $y0 $x $y1 $stub_width
-        stack $x $y1 m2 m3
-        dict lappend track_ends [list [expr {$k + 1}] upper $net] $x
+    foreach {channel side terminals y_track} [list $k lower $lower $y_lower \
+                                              [expr {$k + 1}] upper $upper $y_upper] {
+        foreach terminal $terminals {
+            lassign $terminal net x dy from
+            set y0 [expr {$centre + $dy}]
+            set y1 [dict get $y_track $net]
+            stack $x $y0 $from m2
+            wire m2 $x $y0 $x $y1 $stub_width
+            stack $x $y1 m2 m3
+            dict lappend track_ends [list $channel $side $net] $x
+        }
     }
     incr k
 }
