@@ -21,37 +21,48 @@ tied to their sources in deep n-well.
 
 ## 1. Results
 
-Every figure below comes from the schematic (xschem leaf cells netlisted with the kit's devices,
-junction areas and estimated wire loads), simulated by `signoff sim signoff/ilinlog_biquad.toml
-BENCH --corner CORNER`, which runs the named bench of `benches/`. No block is drawn yet, so no
-figure comes from an extracted layout. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
-high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
+clean clone of commit 4562923 (its `build/signoff/ilinlog_biquad/spec/values.csv`). Both
+integrators are simulated from their extracted layout (Magic, capacitance only), and every other
+block from its schematic (xschem leaf cells netlisted with the kit's devices, junction areas and
+estimated wire loads). Signoff's own table calls such a row "met on the schematic", because not
+every block of the bench is drawn. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+and C), fast (ff, 1.98 V, 70 C, low R and C) and two crossings of the ranges that once missed a
+row, ff_hot_high (ff, 1.98 V, 70 C, high R and C) and ss_hot_high (ss, 1.62 V, 70 C, high R and C).
+The other crossings are run by `make crossings`, and their results are in the design notes.
 
 The table below gives each row of the specification and the project's own rows. Where the
 specification sets a row at one corner (gain and supply current at tt, power-down current at fast),
-the other corners are printed for information and judge nothing. The THD row must finally hold on
-the extracted integrator core, which is not drawn yet, so it stays on the pending list. The
-open items of the project are listed in `signoff/pending`.
+only that corner is run. The open items of the project are listed in `signoff/pending`.
 
-| Figure | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | -0.85 dB | -0.78 dB | -1.14 dB | function |
-| Rejection of 6 kHz against 200 Hz | at least 20 dB | 31.2 dB | 34.8 dB | 27.1 dB | function |
-| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 981 Hz | 799 Hz | 1231 Hz | response |
-| CMRR at 50 Hz, nominal | at least 40 dB | 46.8 dB | 47.2 dB | 45.3 dB | cmrr |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.5 dB | 42.5 dB | 41.6 dB | cmrr |
-| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.71 % | 0.97 % | 0.66 % | distortion |
-| THD, 200 Hz at m = 0.5 (schematic, not yet extracted) | at most -40 dB | -56.0 dB | -52.8 dB | -56.4 dB | distortion |
-| Power-down release to READY | at most 2 ms | 1.815 ms | 1.815 ms | 1.815 ms | wakeup |
-| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.38 % | 0.59 % | 0.29 % | wakeup |
-| Analog supply current after READY | at most 1.0 uA at tt | 0.866 uA | 0.710 uA | 1.145 uA | wakeup |
-| Analog power-down current | at most 20 nA at fast | 0.26 nA | 0.19 nA | 0.94 nA | wakeup |
-| Common-mode loop phase margin | at least 45 deg | 67.7 deg | 66.7 deg | 68.7 deg | cmfb_loop |
-| Common-mode loop gain at 50 Hz | (printed) | 43.8 dB | 44.2 dB | 42.5 dB | cmfb_loop |
-| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.6 us | startup |
-| THD at m = 1 (own row) | at most -30 dB | -45.0 dB | -39.5 dB | -46.1 dB | noise |
-| Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.5 dB | 49.5 dB | 47.3 dB | noise |
-| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 1.93 % | 1.41 % | 4.91 % | trim |
+| Figure | Limit | tt | slow | fast | ff_hot_high | ss_hot_high | Bench |
+|---|---|---|---|---|---|---|---|
+| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | -0.27 dB | | | | | function |
+| Rejection of 6 kHz against 200 Hz | at least 20 dB | 33.0 dB | 36.6 dB | 29.1 dB | 37.7 dB | 37.0 dB | function |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 950 Hz | 776 Hz | 1189 Hz | 720 Hz | 754 Hz | response |
+| CMRR at 50 Hz, nominal | at least 40 dB | 46.8 dB | 46.8 dB | 46.8 dB | 47.1 dB | 46.9 dB | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 43.9 dB | 43.2 dB | 44.3 dB | | | cmrr |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.22 % | 0.40 % | 0.13 % | 0.28 % | 0.32 % | distortion |
+| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -59.0 dB | -57.4 dB | -59.1 dB | -58.6 dB | -58.5 dB | distortion |
+| Power-down release to READY | at most 2 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | wakeup |
+| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.55 % | 0.66 % | 0.53 % | 0.77 % | 0.87 % | wakeup |
+| Analog supply current after READY | at most 1.0 uA at tt | 0.808 uA | | | | | wakeup |
+| Analog power-down current | at most 20 nA at fast | | | 3.79 nA | | | wakeup |
+| Common-mode loop phase margin | at least 45 deg | 64.2 deg | 63.1 deg | 65.0 deg | 60.7 deg | 61.5 deg | cmfb_loop |
+| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.6 us | 17.4 us | 15.4 us | startup |
+| THD at m = 1 (own row) | at most -30 dB | -46.6 dB | -39.3 dB | -53.9 dB | -44.2 dB | -46.0 dB | noise |
+| Dynamic range, .noise estimate (stretch) | at least 55 dB | 49.2 dB | 50.2 dB | 47.9 dB | 50.3 dB | 49.6 dB | noise |
+| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 2.76 % | 4.04 % | 1.16 % | 8.98 % | 4.04 % | trim |
+| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 4.36 % | 4.77 % | 3.91 % | | | cmrr |
+
+The drawn integrator has its own configuration, `signoff/log_integrator.toml`, in the same run.
+It passes Magic's and KLayout's DRC and the LVS match, its planted layout fault is caught by the
+LVS, and its cell is 295 x 457 um. Its own row, the common-mode DC gain of one integrator against
+the prototype's 1, reads 0.936 to 0.942 at the five corners against the project's limit of 0.95 to
+1.05 and stays open. The cell itself is exact in log terms (0.993), and the shortfall is the slope
+of the unit readout device (design notes 1.16).
+
+![log_integrator layout](doc/log_integrator.png)
 
 ## 2. Use
 
@@ -64,6 +75,7 @@ list in `signoff/pending`.
 make all         # netlists every schematic, compiles the sequencer and draws the integrator
 make test        # own tests of the bench measurements, then signoff run on every configuration
 make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
+make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
 ```
 
 The supplies must ramp with PD high, because the sequencer has no reset but PD.
