@@ -51,6 +51,8 @@ foreach wake 1 2 3
     let t_later = t_ready + 2m
     if t_later < t_again
       meas tran iq avg i(vdda_src) from=$&t_late to=$&t_later
+    else
+      echo "error: the supply window runs into the next power-down"
     end
   end
 

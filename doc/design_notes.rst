@@ -452,7 +452,9 @@ was designed, with ideal bias stand-ins around the block.
    threshold 2.4 mV higher at the slow corner (1.0281 V against 1.0256 V), and
    cm_gain moved from 0.929 to 0.915 at slow and from 0.931 to 0.962 at fast.
    The cause was not isolated. The bench's bias fixtures are written as plain
-   kit instances.
+   kit instances. The input and feedback state fixtures are still two small
+   subcircuits of the bench (state_lift and integrator_lift), which were not
+   checked against plain instances.
 
 6.3 Metal over the MIM top plate
    The first extraction gave 2.12 and 2.21 pF of wiring on xp and xn. A
