@@ -144,7 +144,33 @@ was designed, with ideal bias stand-ins around the block.
    39.1 mV. The kit's unit is not one exponential over that factor of two.
    The bench now also prints cm_gain_log, the same gain in log terms (0.993
    at every corner), and the row stays on cm_gain. A wider unit at a lower
-   density is the next step, and it changes every translinear device.
+   density does not mend it (note 5.6).
+
+1.17 PMOS mirror range at the fast, hot corner
+   The fix proposed for the shared E- PMOS mirror's range (design review
+   G1) was tried on scratch copies of the schematic netlist with the
+   integrator bench, which also printed the mirror units' V_SD at rest:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - V_SD at rest, tt / slow / fast
+        - dm_leak, tt / slow / fast
+      * - none
+        - 0.32 / 0.45 / 0.17 V
+        - 0.006 / 0.009 / 0.003
+      * - pcas top diodes L=20, cascodes W=4 L=4
+        - 0.52 / 0.64 / 0.38 V
+        - 0.018 / 0.022 / 0.021
+      * - pcas top diodes L=20 alone
+        - 0.42 / 0.55 / 0.27 V
+        - 0.013 / 0.016 / 0.016
+
+   A lower pcas leaves the cascodes less V_SD, and the differential leak of
+   integrator 1 rises three- to sevenfold, which costs passband gain at
+   every level to win range only above m = 0.7. The cell keeps its sizes,
+   and the finding stays open.
 
 2. Bias
 -------
@@ -412,9 +438,34 @@ was designed, with ideal bias stand-ins around the block.
         - 0.15 / 0.25 / 0.14 / 0.27% (met)
 
 5.6 integrator_cm_gain (own row, 0.95 to 1.05)
-   Integrator bench on the extracted cell: 0.940 / 0.936 / 0.939 / 0.939 at
-   tt / slow / fast / ff_hot_high, the same as the schematic. Note 1.16 gives
-   the cause. One attempt so far.
+   Integrator bench, tt / slow / fast, with scratch copies of the netlist and
+   bench for attempt 3:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - cm_gain
+      * - 1
+        - W=16 L=4 unit, extracted cell and schematic (note 1.16)
+        - 0.940 / 0.936 / 0.939
+      * - 2
+        - slope of one kit device, 26 nA against 51 nA, over W = 8 to 64,
+          L = 2 to 8 and V_DS = 0.4 to 0.9 V (operating point and DC sweep
+          at tt, not a cell run)
+        - slope ratio 0.977 to 0.986, so no unit size helps
+      * - 3
+        - W=32 L=4 unit in every translinear device of the cell and the
+          fixtures (schematic)
+        - 0.946 / 0.943 / 0.940
+
+   The kit's weak-inversion slope rises by 2 to 4% for each doubling of
+   the current in every device that it offers (nfet, nfet_lvt and pfet
+   measured at tt), and the k = 2 construction puts the states at twice the
+   input level, which the output expander reads with the same unit. The
+   gain in log terms is 0.993 at every corner. The row stays open with its
+   best figure, 0.946 at tt.
 
 5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
    Wakeup bench at ss, 1.62 V, 70 C with high R and C, extracted integrators,

@@ -306,9 +306,10 @@ scratch ngspice decks of one cell with ideal bias and held state nodes.
        tops out near 10 I0. At m = 1 the ratio of the Y states stays under
        0.02 for about 9% of each period, and the missing pull-down raises
        the state floor. Nothing below m = 0.7 is affected.
-     - Proposed: pcas top diodes back to L=20 with the cascodes at W=4 L=4,
-       which restores the ratio-50 case to the exponential limit. Not made
-       yet, because it moves drawn devices.
+     - None. The proposed fix (pcas top diodes back to L=20 with the
+       cascodes at W=4 L=4) raises the differential leak of integrator 1
+       from 0.003 to 0.021 at fast (design notes 1.17), which costs
+       passband gain at every level to win range above m = 0.7.
      - full_scale_thd at fast and ff_hot_high; open
    * - G2
      - medium
