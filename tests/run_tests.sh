@@ -5,6 +5,7 @@
 set -u
 cd "$(dirname "$0")/.."
 
+mkdir -p build/tests
 passed=0
 failed=0
 record() {
@@ -47,7 +48,6 @@ fi
 # Noise contributions, ranked by device in both declaration orders
 # ------------------------------------------------------------------------------
 
-mkdir -p build/tests
 for order in ab ba; do
     log=$(ngspice -b tests/cases/noise_largest_$order.cir 2>&1)
     ranks=$(printf '%s\n' "$log" | grep '^noise contribution ')
@@ -70,6 +70,90 @@ elif printf '%s\n' "$log" | grep -q '^error: noise2 holds no per-device totals';
 else
     record fail "noise_largest_missing did not run"
 fi
+
+# ------------------------------------------------------------------------------
+# Flow figures, the worst corner in both orders
+# ------------------------------------------------------------------------------
+
+expected=$'setup_slack_ns = 12.500\nhold_slack_ns = -0.050\nviolations = 5'
+for order in slow_first fast_first; do
+    if figures=$(flow/figures.sh tests/cases/flow_timing_$order.log tests/cases/flow_drc_three.rpt) \
+       && [ "$figures" = "$expected" ]; then
+        record pass "flow figures, $order"
+    else
+        record fail "flow figures, $order: $figures"
+    fi
+done
+
+: >build/tests/flow_drc_empty.rpt
+expected=$'setup_slack_ns = 12.500\nhold_slack_ns = -0.050\nviolations = 2'
+if figures=$(flow/figures.sh tests/cases/flow_timing_slow_first.log build/tests/flow_drc_empty.rpt) \
+   && [ "$figures" = "$expected" ]; then
+    record pass "flow figures, clean routing"
+else
+    record fail "flow figures, clean routing: $figures"
+fi
+
+for case in one_corner garbled no_antenna; do
+    if flow/figures.sh tests/cases/flow_timing_$case.log build/tests/flow_drc_empty.rpt >/dev/null; then
+        record fail "flow figures from timing log $case"
+    else
+        record pass "no flow figures from timing log $case"
+    fi
+done
+for report in tests/cases/flow_drc_garbled.rpt build/tests/flow_drc_missing.rpt; do
+    if flow/figures.sh tests/cases/flow_timing_slow_first.log $report >/dev/null; then
+        record fail "flow figures from DRC report $(basename $report)"
+    else
+        record pass "no flow figures from DRC report $(basename $report)"
+    fi
+done
+
+# ------------------------------------------------------------------------------
+# Sequencer bench on copies of the sources
+# ------------------------------------------------------------------------------
+
+# Makes build/tests/NAME with the sequencer, the model and the bench
+sequencer_copy() {
+    rm -rf "build/tests/$1"
+    mkdir -p "build/tests/$1/rtl" "build/tests/$1/model" "build/tests/$1/benches"
+    cp rtl/wake_sequencer.sv "build/tests/$1/rtl/"
+    cp model/ilinlog_biquad_model.sv "build/tests/$1/model/"
+    cp benches/sequencer.sh benches/sequencer_tb.sv "build/tests/$1/benches/"
+}
+
+# Output error at READY, worst of the two outputs in both orders: 1.5% of
+# full scale fails each of the three wake-ups, 0.75% passes them.
+for offsets in "0.3e-9 -0.1e-9 1.500 3" "0.1e-9 -0.3e-9 1.500 3" \
+               "-0.15e-9 0.05e-9 0.750 0" "0.05e-9 -0.15e-9 0.750 0"; do
+    read -r offset_p offset_n error count <<< "$offsets"
+    name="sequencer_offset_${offset_p}_${offset_n}"
+    sequencer_copy "$name"
+    sed "s/OFFSET_P/($offset_p)/; s/OFFSET_N/($offset_n)/" tests/cases/sequencer_offset_model.sv \
+        >"build/tests/$name/model/ilinlog_biquad_model.sv"
+    output=$("build/tests/$name/benches/sequencer.sh" | tail -1)
+    errors=$(grep -c "output error at READY $error % of full scale" \
+             "build/tests/$name/build/sequencer/sequencer.log")
+    if [ "$output" = "failures = $count" ] && [ "$errors" -eq 3 ]; then
+        record pass "sequencer error at READY, offsets $offset_p $offset_n"
+    else
+        record fail "sequencer error at READY, offsets $offset_p $offset_n: $output"
+    fi
+done
+
+sequencer_copy sequencer_no_model
+rm build/tests/sequencer_no_model/model/ilinlog_biquad_model.sv
+sequencer_copy sequencer_cut_model
+head -40 model/ilinlog_biquad_model.sv >build/tests/sequencer_cut_model/model/ilinlog_biquad_model.sv
+sequencer_copy sequencer_no_end
+sed -i '/bench finished with/d' build/tests/sequencer_no_end/benches/sequencer_tb.sv
+for name in sequencer_no_model sequencer_cut_model sequencer_no_end; do
+    if output=$("build/tests/$name/benches/sequencer.sh") || printf '%s\n' "$output" | grep -q '^failures ='; then
+        record fail "$name gave a failure count"
+    else
+        record pass "$name gives no failure count"
+    fi
+done
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
