@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout layout-png test crossings clean
+.PHONY: all netlist rtl layout layout-png test crossings datasheet clean
 
 all: netlist rtl layout
 
@@ -75,6 +75,39 @@ crossings: netlist rtl layout
 	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/runs \
 	    >build/crossings/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings/crossings.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet plots and tables, outside CI
+# ------------------------------------------------------------------------------
+
+# The tables come from the values of a sign-off run, which must be named, for
+# example make datasheet DATASHEET_RUN="CI run of commit 1234567". The plots
+# come from short runs of their own, named after the commit.
+VENV              := build/venv
+PLOTS             := build/plots
+DATASHEET_RUN     ?=
+DATASHEET_VALUES  ?= build/signoff/ilinlog_biquad/spec/values.csv
+INTEGRATOR_VALUES ?= build/signoff/log_integrator/spec/values.csv
+PLOT_RUN          := plot runs of commit $(shell git describe --always --dirty --abbrev=7)
+THD_POINTS        := 0.1,0.25,0.5,0.7,0.85,1
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet 'matplotlib>=3.8,<4'
+
+datasheet: netlist rtl layout $(VENV)/bin/python
+	@[ -n "$(DATASHEET_RUN)" ] || { echo 'name the run of the tables: make datasheet DATASHEET_RUN="..."'; exit 1; }
+	signoff sim signoff/plots/plots.toml response_curve cmrr_curve trim \
+	    --corner tt,slow,fast -j 2 --out $(PLOTS)/curves
+	signoff sim signoff/plots/plots.toml thd_sweep --corner tt --at m_tone=$(THD_POINTS) \
+	    -j 2 --out $(PLOTS)/thd
+	signoff sim signoff/plots/plots.toml wakeup_wave --corner tt --out $(PLOTS)/wakeup
+	$(VENV)/bin/python scripts/datasheet_plots.py --run "$(PLOT_RUN)" \
+	    --curves $(PLOTS)/curves --thd $(PLOTS)/thd --wakeup $(PLOTS)/wakeup --output doc
+	python3 scripts/datasheet_tables.py --run "$(DATASHEET_RUN)" \
+	    --values signoff/ilinlog_biquad.toml $(DATASHEET_VALUES) \
+	    --values signoff/log_integrator.toml $(INTEGRATOR_VALUES) \
+	    --pending signoff/pending --output doc/datasheet_tables.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,308 @@
+.. ============================================================================
+.. datasheet.rst    datasheet of the ilinlog-biquad filter IP
+.. ============================================================================
+
+ilinlog-biquad datasheet
+========================
+
+1. Description
+--------------
+
+ilinlog-biquad is a fully differential log-domain second-order Butterworth
+lowpass for the biopotential channel of an ECG and EMG patch chip on SKY130.
+Its cutoff is 1 kHz, trimmable in eight steps, and the analog supply current
+is under 1 uA. The input and output signals are currents. Each integrator is
+derived from a cross-coupled Gm-C prototype with a transconductor ratio of
+k = 2 in which every linear transconductor is replaced by an exponential cell,
+so the common-mode transfer is a first-order lowpass of gain 1 and a plain
+common-mode loop holds it. The exponential devices are NMOS in weak inversion
+with their bodies tied to their sources in deep n-well.
+
+The input compressor turns the two input currents into log-domain voltages.
+Two log integrators form the biquad, and the expander turns the Y states back
+into output currents. A PTAT beta-multiplier reference and a trimmed mirror
+bias every block, and a precharge replica sets the integrator states before
+they settle. A wake-up sequencer, clocked from CLK, releases the bias, the
+precharge and a fast settling phase in turn after PD falls, and then asserts
+READY. The block diagram is shown below.
+
+::
+
+    INP ─┐                                                            ┌─► OUTP
+    INN ─┤ log_compressor ─► log_integrator 1 ─► log_integrator 2 ─► exp_expander ─► OUTN
+         │   │      ▲          (A states)     ◄── y crossed ──┘ (Y states)
+         │ cm_sense cm_ctrl
+         │   ▼      │            precharge_replica ─► precharge, injection, drain rail
+         │  cmfb_ota
+    TRIM[2:0] ─► bias_mirror ◄── bias_reference (PTAT beta multiplier, start-up)
+    CLK, PD ─► wake_sequencer ─► bias_en, pre, fast ;  READY ◄─
+
+2. Pins
+-------
+
+The pins of the IP (subcircuit ``ilinlog_biquad``) are listed below in the
+order of the subcircuit.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 12 10 30 48
+
+   * - Name
+     - Direction
+     - Level
+     - Description
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+     - Analog supply of the core
+   * - VDDD
+     - supply
+     - 1.62 to 1.98 V
+     - Supply of the pin receivers, the sequencer and the control drivers,
+       equal to VDDA in every characterised corner
+   * - VSS
+     - supply
+     - 0 V
+     - Ground of both supplies
+   * - INP, INN
+     - input
+     - 20 nA quiescent, current into the pin
+     - Differential current input from the upstream amplifier, full scale
+       (m = 1) at 20 nA of peak signal on each side
+   * - OUTP, OUTN
+     - output
+     - current sunk from the next stage
+     - Differential current output, 0 dB of current gain in the passband,
+       for a next stage held near 0.9 V
+   * - CLK
+     - input
+     - CMOS, VDDD
+     - Sequencer clock (section 5.2)
+   * - PD
+     - input
+     - CMOS, VDDD
+     - Power-down, active high and asynchronous. It is the only reset of
+       the sequencer.
+   * - TRIM2, TRIM1, TRIM0
+     - input
+     - CMOS, static
+     - Cutoff trim code, TRIM2 the most significant bit. Code 4 is
+       mid-scale. The bits drive NMOS switches of the trim DAC directly.
+   * - READY
+     - output
+     - CMOS, VDDD
+     - High when the outputs have settled after PD falls
+
+3. Electrical characteristics
+-----------------------------
+
+3.1 Conditions
+~~~~~~~~~~~~~~
+
+Unless a row states otherwise, the figures are taken with the conditions
+below, which are those of the benches.
+
+.. list-table:: Test conditions
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Input quiescent current
+     - 20 nA on each side
+   * - Source of each input
+     - 1 GOhm in parallel with 1 pF
+   * - Load of each output
+     - 10 kOhm to 0.9 V, in parallel with 2 pF to ground
+   * - Trim code
+     - 4 (mid-scale)
+   * - CLK
+     - 32.768 kHz
+   * - Supply ramp
+     - 50 us, with PD high
+
+The response, rejection, noise and trim benches drive the analog core with
+static controls, and the common-mode loop and start-up benches hold only the
+blocks concerned. The function, distortion and wake-up benches run the whole
+IP, with the pin receivers, the sequencer in co-simulation and the kit
+buffers that drive the controls.
+
+The view column of each table tells which netlist gave the figure. Both
+integrators are simulated from their extracted layout (Magic, capacitance
+only), and every other block from its schematic with junction areas and
+estimated wire loads. Such a figure is given as "schematic, extracted
+log_integrator", because not every block of the bench is drawn. The row of
+the integrator alone is taken on its extracted cell.
+
+3.2 Results
+~~~~~~~~~~~
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: characteristics
+   :end-before: .. part: open items
+
+4. Typical characteristics
+--------------------------
+
+The plots below come from short runs of their own, outside the sign-off. Each
+caption names its run and its view.
+
+.. include:: datasheet_plots.rst
+   :start-after: .. part: typical
+   :end-before: .. part: trim
+
+5. Operation
+------------
+
+5.1 Power-up and power-down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supplies must ramp with PD high, because the sequencer has no reset but
+PD. With PD low during the ramp the sequencer can start in any state, and
+READY can rise before the bias and the precharge. While PD is high the
+reference and every bias line are off, and the analog supply draws only the
+power-down current of section 3.
+
+5.2 Wake-up
+~~~~~~~~~~~
+
+When PD falls, the sequencer counts rising CLK edges through its phases. The
+lengths are parameters of the sequencer's RTL. They are given below with the
+edge, counted from PD falling, at which each phase begins and the controls
+that it asserts inside the IP.
+
+.. list-table:: Wake-up phases
+   :header-rows: 1
+
+   * - Phase
+     - First edge
+     - Clock cycles
+     - Controls asserted
+     - Purpose
+   * - Release
+     - PD falls
+     - 1 to 2
+     - none
+     - PD is synchronised to CLK
+   * - Bias
+     - 2
+     - 12
+     - bias_en
+     - The reference starts and the bias lines settle
+   * - Precharge
+     - 14
+     - 8
+     - bias_en, pre
+     - The replica sets the A and Y states to their quiescent levels
+   * - Settle, fast
+     - 22
+     - 15
+     - bias_en, fast
+     - Every trimmed current is doubled, which doubles the cutoff, so a
+       static input settles quickly
+   * - Settle
+     - 37
+     - 27
+     - bias_en
+     - The filter settles at its own cutoff
+   * - Ready
+     - 64
+     - until PD rises
+     - bias_en, READY
+     - Normal operation
+
+READY therefore rises 63 to 64 clock periods after PD falls, depending on
+where in the period PD falls, which is 1.92 to 1.95 ms at 32.768 kHz. The
+wake-up error row gives the output's distance from its final value at that
+moment, for static inputs at m = 0, +0.9 and -0.9. A static input may be
+present during the whole wake-up. The clock can stop low after READY,
+because the sequencer then holds its state and the filter needs no clock.
+
+5.3 Trim
+~~~~~~~~
+
+The trimmed lines carry I_ref (8 + code)/24 per unit, so the cutoff follows
+8 + code nearly in proportion. Code 4 is mid-scale, and the codes span 0.667
+to 1.25 times the mid-scale cutoff in steps of about 8.3% of it. To trim a
+part, the -3 dB frequency f4 is measured at code 4, the code nearest to
+round(12 x 1 kHz / f4) - 8 within 0 to 7 is applied, and the cutoff is
+measured again. A part whose mid-scale cutoff is under about 750 Hz cannot
+come within 6% of 1 kHz, which is the case at ff_hot_high (section 7).
+
+.. include:: datasheet_plots.rst
+   :start-after: .. part: trim
+   :end-before: .. part: end
+
+5.4 Signal range
+~~~~~~~~~~~~~~~~
+
+The modulation index m is the peak signal current of one input over its
+20 nA quiescent current. The THD row is judged at m = 0.5 and the full-scale
+row at m = 1. At the slow corner the compressor rests near 21 nA, so under
+mismatch a static full-scale input can cut an input diode off in some parts
+(section 7).
+
+6. Model
+--------
+
+The real-number SystemVerilog model ``ilinlog_biquad_model`` stands in for
+the IP in a chip simulation. Its analog pins are real ports and CLK, PD,
+TRIM and READY are logic. The model_cutoff row requires its cutoff within 5%
+of the transistors' at the same corner. Its ports are given below.
+
+.. list-table:: Ports of ilinlog_biquad_model
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Direction
+     - Description
+   * - inp, inn
+     - real
+     - input
+     - Input currents, as at INP and INN
+   * - outp, outn
+     - real
+     - output
+     - Output currents, as at OUTP and OUTN
+   * - idd
+     - real
+     - output
+     - Analog supply current
+   * - clk
+     - logic
+     - input
+     - Sequencer clock, as CLK
+   * - pd
+     - logic
+     - input
+     - Power-down, as PD
+   * - trim[2:0]
+     - logic
+     - input
+     - Trim code, as TRIM2 to TRIM0
+   * - ready
+     - logic
+     - output
+     - As READY
+
+In a chip simulation the model is instantiated in place of the IP, the
+upstream block drives inp and inn, and the next stage reads outp and outn.
+Before READY the outputs are not valid. The supply current idd can be summed
+with the other blocks' for a power estimate.
+
+7. Verification status
+----------------------
+
+The IP is signed off by two configurations. The filter's configuration holds
+every row of section 3 and judges the circuit with the extracted integrators,
+and a planted fault in the common-mode OTA must be caught by the rejection
+row. The drawn integrator has a configuration of its own, which runs Magic's
+and KLayout's DRC, the LVS match and its own row, and a planted layout fault
+must be caught by the LVS. Four crossings of the ranges (ss_cold_low,
+ff_hot_lowvdd, ff_hot_high and ss_hot_high) were run once outside the
+sign-off on each block's shortest bench, and ff_hot_high and ss_hot_high
+are also corners of the sign-off. The results of those runs are kept in the
+design notes, section 7.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. part: open items

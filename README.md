@@ -31,6 +31,11 @@ and C), fast (ff, 1.98 V, 70 C, low R and C) and two crossings of the ranges tha
 row, ff_hot_high (ff, 1.98 V, 70 C, high R and C) and ss_hot_high (ss, 1.62 V, 70 C, high R and C).
 The other crossings are run by `make crossings`, and their results are in the design notes.
 
+The datasheet (`doc/datasheet.rst`) gives the same rows with their views, together with the pins,
+the typical characteristics, the wake-up timing, the trim procedure and the model. Its tables are
+generated from the values of the run that it names, so they and the table below must come from the
+same run.
+
 The table below gives each row of the specification and the project's own rows. Where the
 specification sets a row at one corner (gain and supply current at tt, power-down current at fast),
 only that corner is run. The open items of the project are listed in `signoff/pending`.
@@ -73,10 +78,18 @@ list in `signoff/pending`.
 
 ```
 make all         # netlists every schematic, compiles the sequencer and draws the integrator
-make test        # own tests of the bench measurements, then signoff run on every configuration
+make test        # own tests of the bench measurements and datasheet tables, then signoff run on every configuration
 make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
+make datasheet DATASHEET_RUN="CI run of commit 1234567"
+                 # plots and tables of the datasheet, outside CI (see below)
 ```
+
+`make datasheet` installs matplotlib from PyPI into a virtual environment under `build/venv`, runs
+the short data decks of `signoff/plots/plots.toml` into `build/plots/`, draws the plots into `doc/`
+and writes the datasheet's tables from the values of a finished `signoff run` (by default
+`build/signoff/ilinlog_biquad/spec/values.csv` and its integrator counterpart, which `make test`
+leaves). CI does not run it, and the run must be named because the tables quote it.
 
 The supplies must ramp with PD high, because the sequencer has no reset but PD.
 
@@ -88,8 +101,8 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 | `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
 | `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
-| `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/` |
-| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/`, and the datasheet's plot and table generators |
+| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/` and the datasheet's data decks in `plots/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list, with the crossing and plot configurations in their own folders |
 | `tests/` | own tests (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet with its generated tables and plots, design review and design notes |
