@@ -223,8 +223,8 @@ because the sequencer then holds its state and the filter needs no clock.
 The trimmed lines carry I_ref (8 + code)/24 per unit, so the cutoff follows
 8 + code nearly in proportion. Code 4 is mid-scale, and the codes span 0.667
 to 1.25 times the mid-scale cutoff in steps of about 8.3% of it. To trim a
-part, the -3 dB frequency f4 is measured at code 4, the code nearest to
-round(12 x 1 kHz / f4) - 8 within 0 to 7 is applied, and the cutoff is
+part, the -3 dB frequency f4 is measured at code 4, the code
+round(12 x 1 kHz / f4) - 8, limited to 0 to 7, is applied, and the cutoff is
 measured again. A part whose mid-scale cutoff is under about 750 Hz cannot
 come within 6% of 1 kHz, which is the case at ff_hot_high (section 7).
 
@@ -293,7 +293,7 @@ with the other blocks' for a power estimate.
 7. Verification status
 ----------------------
 
-The IP is signed off by two configurations. The filter's configuration holds
+The sign-off runs two configurations. The filter's configuration holds
 every row of section 3 and judges the circuit with the extracted integrators,
 and a planted fault in the common-mode OTA must be caught by the rejection
 row. The drawn integrator has a configuration of its own, which runs Magic's
