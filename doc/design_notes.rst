@@ -271,6 +271,19 @@ was designed, with ideal bias stand-ins around the block.
    the three corners and the four crossings (cmfb_loop bench, make
    crossings configuration).
 
+3.8 Full scale under mismatch at the slow corner
+   The full_scale bench (core THD at 200 Hz and m = 1, 30 mismatch samples)
+   reads -44.6 to -25.9 dB at slow, with 10 samples above -30 dB, and -49.9
+   to -37.4 dB at tt. The nominal part at slow reads -39.3 dB. The fixed
+   line raised by 1.2 times (fraction device L=5.2 in place of 6.25, scratch
+   netlist) left the spread where it was (-45.1 to -26.4 dB), so the
+   quiescent state against the 20 nA input does not set it. A scratch probe
+   of the two worst and two best samples showed the input diodes of the
+   worst swinging 68 mV below rest at the trough, against 75 to 90 mV in the
+   best, so the input does not cut off there. The cause lies after the
+   compressor and is not found yet. The row is a stretch row, because the
+   specification judges THD at m = 0.5.
+
 4. Sequencer co-simulation
 --------------------------
 

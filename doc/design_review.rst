@@ -277,9 +277,12 @@ scratch ngspice decks with ideal bias sources. The findings are below.
        input diode with about 1 nA, and the spread of U under mismatch (9% in
        the reviewer's 30 samples) cuts it off in about half the parts. This
        was so before the change (design review C4).
-     - None yet. No row is at full scale under mismatch. The full-scale THD
-       row holds the nominal part.
-     - full_scale_thd at the slow corner (nominal only); open
+     - None yet. The full_scale_mismatch row (stretch) runs the 30 samples
+       at slow: 10 of them are above -30 dB (worst -25.9 dB), but the input
+       diodes of the worst samples do not cut off, so the cause lies after
+       the compressor (design notes 3.8).
+     - full_scale_thd at every corner; full_scale_mismatch (stretch) at
+       slow; open
 
 6. Review of the changes to the integrator
 ------------------------------------------
