@@ -9,21 +9,23 @@
 //   (C n U_T / I0) dX/dt = sum of weighted currents,
 // which is linear in the states. The defaults are typical-corner values.
 module ilinlog_biquad_model #(
-    // trimmed unit I0 = I0_MID (1 + TRIM_STEP (code - 4)), FAST_GAIN times it in fast
-    parameter real I0_MID          = 8.3e-9,
-    parameter real TRIM_STEP       = 0.0833,
+    // bias: I0 = I0_MID (1 + TRIM_STEP (code - 4)), FAST_GAIN times that in fast
+    parameter real I0_MID          = 9.99e-9,
+    parameter real TRIM_STEP       = 0.0832,
     parameter real FAST_GAIN       = 2.0,
-    parameter real I_FIXED         = 13.2e-9,
+    parameter real I_FIXED         = 13.1e-9,
     parameter real BIAS_TAU        = 30.0e-6,
 
-    // integrators
-    parameter real C_NUT_A         = 1.39e-12,
-    parameter real C_NUT_Y         = 1.39e-12,
-    parameter real FEEDBACK        = 1.0,
-    parameter real LEAK            = 0.005,
-    parameter real DAMPING         = 1.4142,
-    parameter real INJECT          = 0.4142,
-    parameter real CM_GAIN         = 1.0,
+    // integrators, C n U_T in F V
+    parameter real C_NUT_A         = 1.772e-12,
+    parameter real C_NUT_Y         = 1.783e-12,
+    parameter real LIFT_NUT_A      = 3.7e-14,
+    parameter real LIFT_NUT_Y      = 5.5e-14,
+    parameter real FEEDBACK        = 1.006,
+    parameter real LEAK            = 0.0083,
+    parameter real DAMPING         = 1.408,
+    parameter real INJECT          = 0.414,
+    parameter real CM_GAIN         = 0.994,
 
     // common-mode loop
     parameter real CMFB_50HZ_DB    = 44.0,
@@ -88,11 +90,17 @@ module ilinlog_biquad_model #(
     // States
     // -------------------------------------------------------------------------
 
-    real a_p    = 0.0;
-    real a_n    = 0.0;
-    real y_p    = 0.0;
-    real y_n    = 0.0;
-    real i_corr = 0.0;
+    // the four states, the lifts that the other integrator sees, the loop's
+    // correction current
+    localparam int A_P = 0, A_N = 1, Y_P = 2, Y_N = 3;
+    localparam int LA_P = 4, LA_N = 5, LY_P = 6, LY_N = 7;
+    localparam int CORR = 8, STATES = 9;
+
+    real state [STATES];
+    real trial [STATES];
+    real slope [STATES];
+
+    initial foreach (state[i]) state[i] = 0.0;
 
     // Compressor: class-A input plus two fixed units, less the correction
     // current of the common-mode loop. No diode carries a negative current.
@@ -102,37 +110,55 @@ module ilinlog_biquad_model #(
         return u > 0.0 ? u : 0.0;
     endfunction
 
-    task automatic slopes(
-        input  real ap, an, yp, yn, corr,
-        output real dap, dan, dyp, dyn, dcorr
-    );
-        real up, un, rate_a, rate_y, inject;
-        up     = compressed(inp, corr);
-        un     = compressed(inn, corr);
+    // slope of every state at trial
+    task automatic slopes;
+        real a_p, a_n, y_p, y_n, la_p, la_n, ly_p, ly_n, corr;
+        real u_p, u_n, rate_a, rate_y, inject;
+
+        a_p  = trial[A_P];
+        a_n  = trial[A_N];
+        y_p  = trial[Y_P];
+        y_n  = trial[Y_N];
+        la_p = trial[LA_P];
+        la_n = trial[LA_N];
+        ly_p = trial[LY_P];
+        ly_n = trial[LY_N];
+        corr = trial[CORR];
+
+        u_p    = compressed(inp, corr);
+        u_n    = compressed(inn, corr);
         rate_a = i_trim / C_NUT_A;
         rate_y = i_trim / C_NUT_Y;
         inject = INJECT * 2.0 * i_fixed;
 
         // integrator 1: input, crossed feedback, E- self and cross terms, leak
-        dap = rate_a * (up + FEEDBACK * yn - (ap + an) / (2.0 * CM_GAIN) - LEAK * (ap - an) / 2.0);
-        dan = rate_a * (un + FEEDBACK * yp - (ap + an) / (2.0 * CM_GAIN) - LEAK * (an - ap) / 2.0);
+        slope[A_P] = rate_a * (u_p + FEEDBACK * ly_n - (a_p + a_n) / (2.0 * CM_GAIN)
+                               - LEAK * (a_p - a_n) / 2.0);
+        slope[A_N] = rate_a * (u_n + FEEDBACK * ly_p - (a_p + a_n) / (2.0 * CM_GAIN)
+                               - LEAK * (a_n - a_p) / 2.0);
 
         // integrator 2: input, injection, E- self and cross terms, damping
-        dyp = rate_y * (ap + inject - (yp + yn) / 2.0 - DAMPING * yp);
-        dyn = rate_y * (an + inject - (yp + yn) / 2.0 - DAMPING * yn);
+        slope[Y_P] = rate_y * (la_p + inject - (y_p + y_n) / 2.0 - DAMPING * y_p);
+        slope[Y_N] = rate_y * (la_n + inject - (y_p + y_n) / 2.0 - DAMPING * y_n);
+
+        // lift nodes, each a unit-diode pole that follows its state
+        slope[LA_P] = i_trim / LIFT_NUT_A * (a_p - la_p);
+        slope[LA_N] = i_trim / LIFT_NUT_A * (a_n - la_n);
+        slope[LY_P] = i_trim / LIFT_NUT_Y * (y_p - ly_p);
+        slope[LY_N] = i_trim / LIFT_NUT_Y * (y_n - ly_n);
 
         // common-mode loop, an integrator that holds U at two fixed units
-        dcorr = bias_en === 1'b1 ? CMFB_W * ((up + un) / 2.0 - 2.0 * i_fixed) : 0.0;
+        slope[CORR] = bias_en === 1'b1 ? CMFB_W * ((u_p + u_n) / 2.0 - 2.0 * i_fixed) : 0.0;
     endtask
 
     // -------------------------------------------------------------------------
     // Time step
     // -------------------------------------------------------------------------
 
-    real k1 [5];
-    real k2 [5];
-    real k3 [5];
-    real k4 [5];
+    real k1 [STATES];
+    real k2 [STATES];
+    real k3 [STATES];
+    real k4 [STATES];
 
     always #(STEP_NS) begin
         if (bias_en === 1'b1) begin
@@ -144,49 +170,51 @@ module ilinlog_biquad_model #(
         end
 
         if (bias_en !== 1'b1) begin
-            a_p    = 0.0;
-            a_n    = 0.0;
-            y_p    = 0.0;
-            y_n    = 0.0;
-            i_corr = 0.0;
-        end else if (pre === 1'b1) begin
-            // precharge to the replica levels A = 2U and Y = U
-            a_p    = PRECHARGE_RATIO * 4.0 * i_fixed;
-            a_n    = a_p;
-            y_p    = PRECHARGE_RATIO * 2.0 * i_fixed;
-            y_n    = y_p;
-            slopes(a_p, a_n, y_p, y_n, i_corr, k1[0], k1[1], k1[2], k1[3], k1[4]);
-            i_corr = i_corr + DT * k1[4];
+            foreach (state[i]) state[i] = 0.0;
         end else begin
-            // fourth-order Runge-Kutta, inputs held over the step
-            slopes(a_p, a_n, y_p, y_n, i_corr, k1[0], k1[1], k1[2], k1[3], k1[4]);
-            slopes(a_p + DT / 2.0 * k1[0], a_n + DT / 2.0 * k1[1], y_p + DT / 2.0 * k1[2],
-                   y_n + DT / 2.0 * k1[3], i_corr + DT / 2.0 * k1[4],
-                   k2[0], k2[1], k2[2], k2[3], k2[4]);
-            slopes(a_p + DT / 2.0 * k2[0], a_n + DT / 2.0 * k2[1], y_p + DT / 2.0 * k2[2],
-                   y_n + DT / 2.0 * k2[3], i_corr + DT / 2.0 * k2[4],
-                   k3[0], k3[1], k3[2], k3[3], k3[4]);
-            slopes(a_p + DT * k3[0], a_n + DT * k3[1], y_p + DT * k3[2],
-                   y_n + DT * k3[3], i_corr + DT * k3[4],
-                   k4[0], k4[1], k4[2], k4[3], k4[4]);
-            a_p    = a_p + DT / 6.0 * (k1[0] + 2.0 * k2[0] + 2.0 * k3[0] + k4[0]);
-            a_n    = a_n + DT / 6.0 * (k1[1] + 2.0 * k2[1] + 2.0 * k3[1] + k4[1]);
-            y_p    = y_p + DT / 6.0 * (k1[2] + 2.0 * k2[2] + 2.0 * k3[2] + k4[2]);
-            y_n    = y_n + DT / 6.0 * (k1[3] + 2.0 * k2[3] + 2.0 * k3[3] + k4[3]);
-            i_corr = i_corr + DT / 6.0 * (k1[4] + 2.0 * k2[4] + 2.0 * k3[4] + k4[4]);
+            // fourth-order Runge-Kutta, inputs and bias held over the step
+            foreach (state[i]) trial[i] = state[i];
+            slopes();
+            foreach (state[i]) begin
+                k1[i]    = slope[i];
+                trial[i] = state[i] + DT / 2.0 * k1[i];
+            end
+            slopes();
+            foreach (state[i]) begin
+                k2[i]    = slope[i];
+                trial[i] = state[i] + DT / 2.0 * k2[i];
+            end
+            slopes();
+            foreach (state[i]) begin
+                k3[i]    = slope[i];
+                trial[i] = state[i] + DT * k3[i];
+            end
+            slopes();
+            foreach (state[i]) begin
+                k4[i]    = slope[i];
+                state[i] = state[i] + DT / 6.0 * (k1[i] + 2.0 * k2[i] + 2.0 * k3[i] + k4[i]);
+            end
+
+            // A unit device carries no negative current, and the correction
+            // stacks only sink.
+            foreach (state[i]) if (state[i] < 0.0) state[i] = 0.0;
+
+            // precharge to the replica levels A = 2U and Y = U
+            if (pre === 1'b1) begin
+                state[A_P]  = PRECHARGE_RATIO * 4.0 * i_fixed;
+                state[A_N]  = state[A_P];
+                state[LA_P] = state[A_P];
+                state[LA_N] = state[A_P];
+                state[Y_P]  = PRECHARGE_RATIO * 2.0 * i_fixed;
+                state[Y_N]  = state[Y_P];
+                state[LY_P] = state[Y_P];
+                state[LY_N] = state[Y_P];
+            end
         end
 
-        // A unit device carries no negative current, and the correction
-        // stacks only sink.
-        if (a_p < 0.0) a_p = 0.0;
-        if (a_n < 0.0) a_n = 0.0;
-        if (y_p < 0.0) y_p = 0.0;
-        if (y_n < 0.0) y_n = 0.0;
-        if (i_corr < 0.0) i_corr = 0.0;
-
         // expander and supply
-        outp = y_p;
-        outn = y_n;
+        outp = state[Y_P];
+        outn = state[Y_N];
         idd  = IDD_POWERDOWN
              + (bias_en === 1'b1 ? (IDD_ACTIVE - IDD_POWERDOWN) * i_fixed / I_FIXED : 0.0)
              + (fast === 1'b1 ? IDD_FAST : 0.0)
