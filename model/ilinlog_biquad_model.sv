@@ -110,6 +110,11 @@ module ilinlog_biquad_model #(
         return u > 0.0 ? u : 0.0;
     endfunction
 
+    // A lift whose lag is shorter than one step follows its state directly,
+    // which keeps the explicit steps stable.
+    logic lag_a;
+    logic lag_y;
+
     // slope of every state at trial
     task automatic slopes;
         real a_p, a_n, y_p, y_n, la_p, la_n, ly_p, ly_n, corr;
@@ -119,10 +124,10 @@ module ilinlog_biquad_model #(
         a_n  = trial[A_N];
         y_p  = trial[Y_P];
         y_n  = trial[Y_N];
-        la_p = trial[LA_P];
-        la_n = trial[LA_N];
-        ly_p = trial[LY_P];
-        ly_n = trial[LY_N];
+        la_p = lag_a ? trial[LA_P] : a_p;
+        la_n = lag_a ? trial[LA_N] : a_n;
+        ly_p = lag_y ? trial[LY_P] : y_p;
+        ly_n = lag_y ? trial[LY_N] : y_n;
         corr = trial[CORR];
 
         u_p    = compressed(inp, corr);
@@ -169,6 +174,9 @@ module ilinlog_biquad_model #(
             i_fixed = 0.0;
         end
 
+        lag_a = LIFT_NUT_A >= i_trim * DT;
+        lag_y = LIFT_NUT_Y >= i_trim * DT;
+
         if (bias_en !== 1'b1) begin
             foreach (state[i]) state[i] = 0.0;
         end else begin
@@ -198,6 +206,14 @@ module ilinlog_biquad_model #(
             // A unit device carries no negative current, and the correction
             // stacks only sink.
             foreach (state[i]) if (state[i] < 0.0) state[i] = 0.0;
+            if (!lag_a) begin
+                state[LA_P] = state[A_P];
+                state[LA_N] = state[A_N];
+            end
+            if (!lag_y) begin
+                state[LY_P] = state[Y_P];
+                state[LY_N] = state[Y_N];
+            end
 
             // precharge to the replica levels A = 2U and Y = U
             if (pre === 1'b1) begin
