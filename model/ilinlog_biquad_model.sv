@@ -10,32 +10,32 @@
 // which is linear in the states. The defaults are typical-corner values.
 module ilinlog_biquad_model #(
     // bias: I0 = I0_MID (1 + TRIM_STEP (code - 4)), FAST_GAIN times that in fast
-    parameter real I0_MID          = 9.99e-9,
+    parameter real I0_MID          = 9.991e-9,
     parameter real TRIM_STEP       = 0.0832,
-    parameter real FAST_GAIN       = 2.0,
-    parameter real I_FIXED         = 13.1e-9,
-    parameter real BIAS_TAU        = 30.0e-6,
+    parameter real FAST_GAIN       = 1.998,
+    parameter real I_FIXED         = 13.11e-9,
+    parameter real BIAS_TAU        = 20.0e-6,
 
     // integrators, C n U_T in F V
     parameter real C_NUT_A         = 1.772e-12,
     parameter real C_NUT_Y         = 1.783e-12,
-    parameter real LIFT_NUT_A      = 3.7e-14,
-    parameter real LIFT_NUT_Y      = 5.5e-14,
+    parameter real LIFT_NUT_A      = 3.73e-14,
+    parameter real LIFT_NUT_Y      = 5.52e-14,
     parameter real FEEDBACK        = 1.006,
     parameter real LEAK            = 0.0083,
     parameter real DAMPING         = 1.408,
     parameter real INJECT          = 0.414,
-    parameter real CM_GAIN         = 0.994,
+    parameter real CM_GAIN         = 0.9935,
 
     // common-mode loop
-    parameter real CMFB_50HZ_DB    = 44.0,
+    parameter real CMFB_50HZ_DB    = 43.87,
 
     // wake-up and supply
     parameter real PRECHARGE_RATIO = 0.987,
-    parameter real IDD_ACTIVE      = 0.81e-6,
-    parameter real IDD_FAST        = 0.20e-6,
-    parameter real IDD_PRECHARGE   = 0.60e-6,
-    parameter real IDD_POWERDOWN   = 1.0e-9,
+    parameter real IDD_ACTIVE      = 0.808e-6,
+    parameter real IDD_FAST        = 0.399e-6,
+    parameter real IDD_PRECHARGE   = 0.830e-6,
+    parameter real IDD_POWERDOWN   = 0.21e-9,
 
     // integration step, ns
     parameter real STEP_NS         = 1000.0

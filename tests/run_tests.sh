@@ -71,5 +71,70 @@ else
     record fail "noise_largest_missing did not run"
 fi
 
+# ------------------------------------------------------------------------------
+# Model bench: named figures of a log
+# ------------------------------------------------------------------------------
+
+names="i0_mid damping leak"
+log=$(awk -v names="$names" -f benches/model/figures.awk tests/cases/model_figures_known.log 2>&1)
+expected=$'i0_mid = 9.9909E-09\ndamping = 1.40797\nleak = 0.00831461'
+if [ "$log" = "$expected" ]; then record pass "model figures known"; else record fail "model figures known"; fi
+
+for case in missing garbled error twice; do
+    if awk -v names="$names" -f benches/model/figures.awk \
+            tests/cases/model_figures_$case.log >/dev/null 2>&1; then
+        record fail "model figures $case passed"
+    else
+        record pass "model figures $case fails"
+    fi
+done
+
+# ------------------------------------------------------------------------------
+# Model bench: deviation from the transistors, both ways round
+# ------------------------------------------------------------------------------
+
+deviation() {
+    awk -v figure="$1" -v reference="$2" -f benches/model/deviation.awk 2>&1
+}
+if [ "$(deviation 1000 950)" = "5.2632" ]; then record pass "deviation above"; else record fail "deviation above"; fi
+if [ "$(deviation 950 1000)" = "5.0000" ]; then record pass "deviation below"; else record fail "deviation below"; fi
+for pair in "x 1000" "1000 0" "1000 -950" " 950"; do
+    if deviation "${pair% *}" "${pair#* }" >/dev/null; then record fail "deviation of '$pair' passed"; else record pass "deviation of '$pair' fails"; fi
+done
+
+# ------------------------------------------------------------------------------
+# Model cutoff search on an ideal Butterworth of known corner
+# ------------------------------------------------------------------------------
+
+# cutoff CASE TRIM LOW HIGH: the search must land between LOW and HIGH Hz
+cutoff() {
+    local vvp=build/tests/model_$1.vvp
+    if ! iverilog -g2012 -I tests/cases/model_$1 -o $vvp benches/model/cutoff_tb.sv \
+            model/ilinlog_biquad_model.sv rtl/wake_sequencer.sv >/dev/null 2>&1; then
+        record fail "model $1 did not compile"
+        return
+    fi
+    local value
+    value=$(vvp -n $vvp +trim=$2 | awk '$1 == "cutoff_hz" {print $3}')
+    if awk -v value="$value" -v low="$3" -v high="$4" 'BEGIN {exit !(value != "" && value > low && value < high)}'; then
+        record pass "model $1 code $2: $value Hz"
+    else
+        record fail "model $1 code $2: '$value' Hz, expected $3 to $4"
+    fi
+}
+cutoff known 4 995 1005
+cutoff trim 7 1293.5 1306.5
+cutoff trim 1 696.5 703.5
+
+for case in garbled absent; do
+    if iverilog -g2012 -I tests/cases/model_$case -o build/tests/model_$case.vvp \
+            benches/model/cutoff_tb.sv model/ilinlog_biquad_model.sv rtl/wake_sequencer.sv \
+            >/dev/null 2>&1; then
+        record fail "model parameters $case compiled"
+    else
+        record pass "model parameters $case fail"
+    fi
+done
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

@@ -44,16 +44,16 @@ module cutoff_tb;
     // Gain at one frequency
     // -------------------------------------------------------------------------
 
-    // A differential tone of DEPTH, settled for 5 ms and whole periods, then
-    // correlated over whole periods of at least 10 ms. Samples fall half a step
-    // after the model's own updates.
+    // A differential tone of DEPTH, settled for 3 ms, then correlated over
+    // whole periods of at least 5 ms. Samples fall half a step after the
+    // model's own updates.
     task automatic gain_at(input real frequency, output real gain);
         real    period_ns, phase, sum_sin, sum_cos, out_d;
         integer settle, window, samples, n;
 
         period_ns = 1.0e9 / frequency;
-        settle    = $rtoi($ceil(5.0e6 / period_ns)) * $rtoi(period_ns / STEP_NS + 0.5);
-        window    = $rtoi($ceil(10.0e6 / period_ns));
+        settle    = $rtoi(3.0e6 / STEP_NS);
+        window    = $rtoi($ceil(5.0e6 / period_ns));
         samples   = $rtoi(window * period_ns / STEP_NS + 0.5);
         sum_sin   = 0.0;
         sum_cos   = 0.0;
@@ -91,7 +91,7 @@ module cutoff_tb;
             #5.0e6;
         join_any
         if (ready !== 1'b1) $fatal(1, "error: READY did not rise within 5 ms");
-        #10.0e6;
+        #5.0e6;
 
         gain_at(20.0, reference);
         target = reference * 10.0 ** (-3.0103 / 20.0);
