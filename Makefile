@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout layout-png test crossings clean
+.PHONY: all netlist rtl layout layout-png test crossings model-records clean
 
 all: netlist rtl layout
 
@@ -75,6 +75,22 @@ crossings: netlist rtl layout
 	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/runs \
 	    >build/crossings/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings/crossings.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Model records, run once outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench at every corner, then the model with each corner's
+# parameters at every trim code and under a long 200 Hz tone. The results
+# file is generated and committed.
+MODEL_CORNERS := tt,slow,fast,ff_hot_high,ss_hot_high
+
+model-records: netlist rtl layout
+	@mkdir -p build/model_records
+	signoff sim signoff/ilinlog_biquad.toml model --corner $(MODEL_CORNERS) -j 2 \
+	    --out build/model_records/runs >build/model_records/model.log 2>&1 \
+	    || { cat build/model_records/model.log; exit 1; }
+	benches/model/records.sh build/model_records/runs doc/model_records.rst
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -109,8 +109,8 @@ done
 # cutoff CASE TRIM LOW HIGH: the search must land between LOW and HIGH Hz
 cutoff() {
     local vvp=build/tests/model_$1.vvp
-    if ! iverilog -g2012 -I tests/cases/model_$1 -o $vvp benches/model/cutoff_tb.sv \
-            model/ilinlog_biquad_model.sv rtl/wake_sequencer.sv >/dev/null 2>&1; then
+    if ! bash benches/model/build.sh tests/cases/model_$1 benches/model/cutoff_tb.sv $vvp \
+            >/dev/null; then
         record fail "model $1 did not compile"
         return
     fi
@@ -126,13 +126,58 @@ cutoff known 4 995 1005
 cutoff trim 7 1293.5 1306.5
 cutoff trim 1 696.5 703.5
 
-for case in garbled absent; do
-    if iverilog -g2012 -I tests/cases/model_$case -o build/tests/model_$case.vvp \
-            benches/model/cutoff_tb.sv model/ilinlog_biquad_model.sv rtl/wake_sequencer.sv \
-            >/dev/null 2>&1; then
+for case in garbled unknown absent; do
+    if bash benches/model/build.sh tests/cases/model_$case benches/model/cutoff_tb.sv \
+            build/tests/model_$case.vvp >/dev/null; then
         record fail "model parameters $case compiled"
     else
         record pass "model parameters $case fail"
+    fi
+done
+
+# ------------------------------------------------------------------------------
+# Spectrum of a record: tone, THD and the larger of two spurs, both ways round
+# ------------------------------------------------------------------------------
+
+# record FILE SPUR_730 SPUR_1270: 0.1 s at 20 kHz, a 200 Hz tone of 1 with a
+# 400 Hz harmonic at -40 dB and two spurs
+record_signal() {
+    awk -v a="$2" -v b="$3" 'BEGIN {
+        pi = 3.14159265358979
+        for (i = 0; i < 2000; i++) {
+            t = i / 20000
+            printf "%.9e %.12e\n", t, sin(2*pi*200*t) + 0.01*sin(2*pi*400*t + 1) \
+                + a*cos(2*pi*730*t) + b*sin(2*pi*1270*t)
+        }
+    }' > "$1"
+}
+spectrum() {
+    awk -v tone=200 -v top=2000 -v input=0.5 -f benches/model/spectrum.awk "$1" 2>&1
+}
+
+record_signal build/tests/spectrum_ab.txt 0.001 0.0001
+record_signal build/tests/spectrum_ba.txt 0.0001 0.001
+check=$(spectrum build/tests/spectrum_ab.txt | awk '
+    $1 == "gain_db"  && $3 > 6.01 && $3 < 6.03 {ok++}
+    $1 == "thd_db"   && $3 > -40.1 && $3 < -39.9 {ok++}
+    $1 == "spur_dbc" && $3 > -60.1 && $3 < -59.9 {ok++}
+    $1 == "spur_hz"  && $3 == 730 {ok++}
+    END {print ok + 0}')
+if [ "$check" -eq 4 ]; then record pass "spectrum known, larger spur first"; else record fail "spectrum known, larger spur first"; fi
+check=$(spectrum build/tests/spectrum_ba.txt | awk '
+    $1 == "spur_dbc" && $3 > -60.1 && $3 < -59.9 {ok++}
+    $1 == "spur_hz"  && $3 == 1270 {ok++}
+    END {print ok + 0}')
+if [ "$check" -eq 2 ]; then record pass "spectrum known, larger spur second"; else record fail "spectrum known, larger spur second"; fi
+
+head -1999 build/tests/spectrum_ab.txt > build/tests/spectrum_cut.txt
+{ head -100 build/tests/spectrum_ab.txt; echo "5.0e-03 nan"; } > build/tests/spectrum_garbled.txt
+: > build/tests/spectrum_empty.txt
+for case in cut garbled empty; do
+    if spectrum build/tests/spectrum_$case.txt >/dev/null; then
+        record fail "spectrum of the $case record passed"
+    else
+        record pass "spectrum of the $case record fails"
     fi
 done
 

@@ -57,12 +57,11 @@ printf '%s\n' "$bias" "$first" "$second" "$loop" > "$run/parameters.txt"
 
 for name in $parameters; do
     value=$(awk -v name="$name" '$1 == name {print $3}' "$run/parameters.txt")
-    echo "defparam cutoff_tb.model.${name^^} = $value;"
+    echo "defparam model.${name^^} = $value;"
 done > "$run/model_params.svh"
 
-iverilog -g2012 -Wall -I "$run" -o "$run/model.vvp" \
-    "$here/cutoff_tb.sv" model/ilinlog_biquad_model.sv rtl/wake_sequencer.sv \
-    > "$run/model_build.log" 2>&1 || fail "error: the model did not compile (model_build.log)"
+bash "$here/build.sh" "$run" "$here/cutoff_tb.sv" "$run/model.vvp" > "$run/model_build.log" \
+    || fail "$(cat "$run/model_build.log")"
 vvp -n "$run/model.vvp" > "$run/model.log" 2>&1 || fail "error: the model run failed (model.log)"
 model=$(figures "cutoff_hz gain_db" model.log) || fail "$model"
 

@@ -1,9 +1,9 @@
 // Ideal Butterworth: I0 / (2 pi C n U_T) = 1 kHz, no leak, no lift lag
-defparam cutoff_tb.model.I0_MID     = 10.0e-9;
-defparam cutoff_tb.model.C_NUT_A    = 1.5915494e-12;
-defparam cutoff_tb.model.C_NUT_Y    = 1.5915494e-12;
-defparam cutoff_tb.model.LIFT_NUT_A = 1.0e-18;
-defparam cutoff_tb.model.LIFT_NUT_Y = 1.0e-18;
-defparam cutoff_tb.model.FEEDBACK   = 1.0;
-defparam cutoff_tb.model.LEAK       = 0.0;
-defparam cutoff_tb.model.DAMPING    = 1.41421356;
+defparam model.I0_MID     = 10.0e-9;
+defparam model.C_NUT_A    = 1.5915494e-12;
+defparam model.C_NUT_Y    = 1.5915494e-12;
+defparam model.LIFT_NUT_A = 1.0e-18;
+defparam model.LIFT_NUT_Y = 1.0e-18;
+defparam model.FEEDBACK   = 1.0;
+defparam model.LEAK       = 0.0;
+defparam model.DAMPING    = 1.41421356;
