@@ -578,3 +578,67 @@ The second line of wake-up errors comes from the wakeup bench of the crossing
 configuration after that change. The other figures of the table were not run
 again after it, because the change acts only after the precharge.
 
+
+8. Real-number model
+--------------------
+
+The model bench gives the model its parameters from block runs at each
+corner and compares its cutoff with the core's AC response in the same run.
+The notes below are failures met while the bench and the model were built.
+
+8.1 Block decks without the core's gate loads
+   The first block decks loaded each lift only with its own devices. Their
+   figures, with the leak and damping taken near DC, put the model's cutoff
+   at 911 Hz against 950 Hz on the transistors at tt (4.1%, the model's
+   equations solved outside the bench), and a closed loop of the decks' own
+   AC sweeps gave 921 Hz. An AC probe of the core's states showed integrator 2
+   with 1.4 degrees more lag at 1 kHz in the core than alone. Each lift is a
+   pair of unit diodes at I0/2, so the gates that the core hangs on it (the
+   other integrator's E+ units, the self and cross units, the sense replica)
+   and the expander on the Y states put poles near 30 to 45 kHz. The decks
+   now carry those loads as unit devices, and the model has a first-order
+   lag on every lift that the other integrator reads. The model then read
+   944 Hz at tt (0.63%) and stayed within 1.1% at the five corners (model
+   bench, extracted integrators).
+
+8.2 Lift lag shorter than one step
+   With lift lags far below the 2 us step of the cutoff search, the explicit
+   steps of the model grew without bound and the search found no -3 dB point
+   (known-answer test of the search). A lift whose lag is shorter than one
+   step now follows its state directly.
+
+8.3 Parameters that missed their scope
+   Icarus takes a defparam whose scope does not exist with a warning only.
+   The first records compiled the spectrum testbench with lines written for
+   the cutoff testbench, so those runs used the model's defaults. The lines
+   now name the model instance relative to the testbench, and every model
+   build fails on any warning.
+
+8.4 Flat floor in the first spectra
+   The first spectrum script stored its first sample under an empty index,
+   which left an impulse in every record and a flat floor at -90 dBc. The
+   index now starts at zero, and the model's floor lies below -200 dBc.
+
+9. Model records
+----------------
+
+``make model-records`` runs the model bench at the five corners and then the
+model with each corner's parameters at every trim code and under a 1 s,
+200 Hz tone at m = 0.5. Its generated results are the document "Model
+records". The run behind the figures below was made on the schematic blocks
+with the extracted integrators.
+
+The model's cutoff at mid-scale trim lies within 0.09 to 1.09% of the
+transistors at every corner. Over the codes it steps by 8.3% of the
+mid-scale cutoff a code, as I0 does in the bias runs, from 630 to 1180 Hz at
+tt and from 479 to 896 Hz at ff_hot_high. The transistors were not run at
+the other codes here, and their trim search is its own bench.
+
+The model's 200 Hz spectrum has its harmonics at -206 to -223 dB and no
+output common-mode shift, because its states are linear in the input below
+the class-A limit. The figures check the model's numerics only. The
+circuit's distortion (THD and common-mode shift of the distortion bench) is
+not in the model, nor are noise, mismatch, the readout slope of note 1.16
+(the model's passband gain is -0.11 to -0.14 dB against -0.24 to -0.40 dB on
+the transistors), the kick when fast falls (note 4.4) and the range of the
+E- mirror at large state ratios.

@@ -76,6 +76,7 @@ make all         # netlists every schematic, compiles the sequencer and draws th
 make test        # own tests of the bench measurements, then signoff run on every configuration
 make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
+make model-records  # the model at every trim code and corner and a long 200 Hz spectrum, outside CI
 ```
 
 The supplies must ramp with PD high, because the sequencer has no reset but PD.
@@ -87,9 +88,10 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
+| `model/` | `ilinlog_biquad_model`, the timed real-number model of the IP for Icarus, around the sequencer's RTL |
 | `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
 | `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/` |
-| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/` |
+| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/`; `model/` holds the model bench's block decks, scripts and testbenches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | own tests (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review and design notes |
