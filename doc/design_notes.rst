@@ -639,6 +639,6 @@ output common-mode shift, because its states are linear in the input below
 the class-A limit. The figures check the model's numerics only. The
 circuit's distortion (THD and common-mode shift of the distortion bench) is
 not in the model, nor are noise, mismatch, the readout slope of note 1.16
-(the model's passband gain is -0.11 to -0.14 dB against -0.24 to -0.40 dB on
-the transistors), the kick when fast falls (note 4.4) and the range of the
+(the model's gain at 20 Hz is -0.14 to -0.16 dB against -0.24 to -0.40 dB
+on the transistors), the kick when fast falls (note 4.4) and the range of the
 E- mirror at large state ratios.

@@ -49,6 +49,14 @@ codes=$(figures "$(echo i0_code{0..7})" bias.log) || fail "$codes"
 first=$(figures "c_nut_a lift_nut_y feedback leak cm_gain" integrator_a.log) || fail "$first"
 second=$(figures "c_nut_y lift_nut_a damping" integrator_y.log) || fail "$second"
 loop=$(figures "cmfb_50hz_db" cmfb.log) || fail "$loop"
+
+# The states of each deck must sit near A = 2U and Y = U, about 27 mV of
+# state voltage apart, or the run is not the circuit at rest.
+lift=$(figures "a_lift_mv" integrator_a.log) || fail "$lift"
+drop=$(figures "y_drop_mv" integrator_y.log) || fail "$drop"
+levels=$(printf '%s\n' "$lift" "$drop")
+range=$(awk '$3 < 15 || $3 > 40 {print "error: " $1 " of " $3 " lies outside 15 to 40 mV"; bad = 1}
+             END {exit bad}' <<< "$levels") || fail "$range"
 printf '%s\n' "$bias" "$first" "$second" "$loop" > "$run/parameters.txt"
 
 # ------------------------------------------------------------------------------
@@ -83,6 +91,7 @@ error=$(awk -v figure="$cutoff" -v reference="$transistors" -f "$here/deviation.
 
 cat "$run/parameters.txt"
 echo "$codes"
+echo "$levels"
 echo "$model"
 echo "$core"
 echo "cutoff_error_pct = $error"
