@@ -10,32 +10,32 @@
 // which is linear in the states. The defaults are typical-corner values.
 module ilinlog_biquad_model #(
     // bias: I0 = I0_MID (1 + TRIM_STEP (code - 4)), FAST_GAIN times that in fast
-    parameter real I0_MID          = 9.99e-9,
+    parameter real I0_MID          = 9.991e-9,
     parameter real TRIM_STEP       = 0.0832,
-    parameter real FAST_GAIN       = 2.0,
-    parameter real I_FIXED         = 13.1e-9,
-    parameter real BIAS_TAU        = 30.0e-6,
+    parameter real FAST_GAIN       = 1.998,
+    parameter real I_FIXED         = 13.11e-9,
+    parameter real BIAS_TAU        = 20.0e-6,
 
     // integrators, C n U_T in F V
     parameter real C_NUT_A         = 1.772e-12,
     parameter real C_NUT_Y         = 1.783e-12,
-    parameter real LIFT_NUT_A      = 3.7e-14,
-    parameter real LIFT_NUT_Y      = 5.5e-14,
+    parameter real LIFT_NUT_A      = 3.73e-14,
+    parameter real LIFT_NUT_Y      = 5.52e-14,
     parameter real FEEDBACK        = 1.006,
     parameter real LEAK            = 0.0083,
     parameter real DAMPING         = 1.408,
     parameter real INJECT          = 0.414,
-    parameter real CM_GAIN         = 0.994,
+    parameter real CM_GAIN         = 0.9935,
 
     // common-mode loop
-    parameter real CMFB_50HZ_DB    = 44.0,
+    parameter real CMFB_50HZ_DB    = 43.87,
 
     // wake-up and supply
     parameter real PRECHARGE_RATIO = 0.987,
-    parameter real IDD_ACTIVE      = 0.81e-6,
-    parameter real IDD_FAST        = 0.20e-6,
-    parameter real IDD_PRECHARGE   = 0.60e-6,
-    parameter real IDD_POWERDOWN   = 1.0e-9,
+    parameter real IDD_ACTIVE      = 0.808e-6,
+    parameter real IDD_FAST        = 0.399e-6,
+    parameter real IDD_PRECHARGE   = 0.830e-6,
+    parameter real IDD_POWERDOWN   = 0.21e-9,
 
     // integration step, ns
     parameter real STEP_NS         = 1000.0
@@ -110,6 +110,11 @@ module ilinlog_biquad_model #(
         return u > 0.0 ? u : 0.0;
     endfunction
 
+    // A lift whose lag is shorter than one step follows its state directly,
+    // which keeps the explicit steps stable.
+    logic lag_a;
+    logic lag_y;
+
     // slope of every state at trial
     task automatic slopes;
         real a_p, a_n, y_p, y_n, la_p, la_n, ly_p, ly_n, corr;
@@ -119,10 +124,10 @@ module ilinlog_biquad_model #(
         a_n  = trial[A_N];
         y_p  = trial[Y_P];
         y_n  = trial[Y_N];
-        la_p = trial[LA_P];
-        la_n = trial[LA_N];
-        ly_p = trial[LY_P];
-        ly_n = trial[LY_N];
+        la_p = lag_a ? trial[LA_P] : a_p;
+        la_n = lag_a ? trial[LA_N] : a_n;
+        ly_p = lag_y ? trial[LY_P] : y_p;
+        ly_n = lag_y ? trial[LY_N] : y_n;
         corr = trial[CORR];
 
         u_p    = compressed(inp, corr);
@@ -169,6 +174,9 @@ module ilinlog_biquad_model #(
             i_fixed = 0.0;
         end
 
+        lag_a = LIFT_NUT_A >= i_trim * DT;
+        lag_y = LIFT_NUT_Y >= i_trim * DT;
+
         if (bias_en !== 1'b1) begin
             foreach (state[i]) state[i] = 0.0;
         end else begin
@@ -198,6 +206,14 @@ module ilinlog_biquad_model #(
             // A unit device carries no negative current, and the correction
             // stacks only sink.
             foreach (state[i]) if (state[i] < 0.0) state[i] = 0.0;
+            if (!lag_a) begin
+                state[LA_P] = state[A_P];
+                state[LA_N] = state[A_N];
+            end
+            if (!lag_y) begin
+                state[LY_P] = state[Y_P];
+                state[LY_N] = state[Y_N];
+            end
 
             // precharge to the replica levels A = 2U and Y = U
             if (pre === 1'b1) begin

@@ -254,5 +254,115 @@ expect_refusal "missing pending list" --values $cases/datasheet.toml $cases/run_
 expect_refusal "garbled pending list" --values $cases/datasheet.toml $cases/run_known/spec/values.csv \
     --pending $cases/pending_garbled
 
+# ------------------------------------------------------------------------------
+# Model bench: named figures of a log
+# ------------------------------------------------------------------------------
+
+names="i0_mid damping leak"
+log=$(awk -v names="$names" -f benches/model/figures.awk tests/cases/model_figures_known.log 2>&1)
+expected=$'i0_mid = 9.9909E-09\ndamping = 1.40797\nleak = 0.00831461'
+if [ "$log" = "$expected" ]; then record pass "model figures known"; else record fail "model figures known"; fi
+
+for case in missing garbled error twice; do
+    if awk -v names="$names" -f benches/model/figures.awk \
+            tests/cases/model_figures_$case.log >/dev/null 2>&1; then
+        record fail "model figures $case passed"
+    else
+        record pass "model figures $case fails"
+    fi
+done
+
+# ------------------------------------------------------------------------------
+# Model bench: deviation from the transistors, both ways round
+# ------------------------------------------------------------------------------
+
+deviation() {
+    awk -v figure="$1" -v reference="$2" -f benches/model/deviation.awk 2>&1
+}
+if [ "$(deviation 1000 950)" = "5.2632" ]; then record pass "deviation above"; else record fail "deviation above"; fi
+if [ "$(deviation 950 1000)" = "5.0000" ]; then record pass "deviation below"; else record fail "deviation below"; fi
+for pair in "x 1000" "1000 0" "1000 -950" " 950"; do
+    if deviation "${pair% *}" "${pair#* }" >/dev/null; then record fail "deviation of '$pair' passed"; else record pass "deviation of '$pair' fails"; fi
+done
+
+# ------------------------------------------------------------------------------
+# Model cutoff search on an ideal Butterworth of known corner
+# ------------------------------------------------------------------------------
+
+# cutoff CASE TRIM LOW HIGH: the search must land between LOW and HIGH Hz
+cutoff() {
+    local vvp=build/tests/model_$1.vvp
+    if ! bash benches/model/build.sh tests/cases/model_$1 benches/model/cutoff_tb.sv $vvp \
+            >/dev/null; then
+        record fail "model $1 did not compile"
+        return
+    fi
+    local value
+    value=$(vvp -n $vvp +trim=$2 | awk '$1 == "cutoff_hz" {print $3}')
+    if awk -v value="$value" -v low="$3" -v high="$4" 'BEGIN {exit !(value != "" && value > low && value < high)}'; then
+        record pass "model $1 code $2: $value Hz"
+    else
+        record fail "model $1 code $2: '$value' Hz, expected $3 to $4"
+    fi
+}
+cutoff known 4 995 1005
+cutoff trim 7 1293.5 1306.5
+cutoff trim 1 696.5 703.5
+
+for case in garbled unknown absent; do
+    if bash benches/model/build.sh tests/cases/model_$case benches/model/cutoff_tb.sv \
+            build/tests/model_$case.vvp >/dev/null; then
+        record fail "model parameters $case compiled"
+    else
+        record pass "model parameters $case fail"
+    fi
+done
+
+# ------------------------------------------------------------------------------
+# Spectrum of a record: tone, THD and the larger of two spurs, both ways round
+# ------------------------------------------------------------------------------
+
+# record FILE SPUR_730 SPUR_1270: 0.1 s at 20 kHz, a 200 Hz tone of 1 with a
+# 400 Hz harmonic at -40 dB and two spurs
+record_signal() {
+    awk -v a="$2" -v b="$3" 'BEGIN {
+        pi = 3.14159265358979
+        for (i = 0; i < 2000; i++) {
+            t = i / 20000
+            printf "%.9e %.12e\n", t, sin(2*pi*200*t) + 0.01*sin(2*pi*400*t + 1) \
+                + a*cos(2*pi*730*t) + b*sin(2*pi*1270*t)
+        }
+    }' > "$1"
+}
+spectrum() {
+    awk -v tone=200 -v top=2000 -v input=0.5 -f benches/model/spectrum.awk "$1" 2>&1
+}
+
+record_signal build/tests/spectrum_ab.txt 0.001 0.0001
+record_signal build/tests/spectrum_ba.txt 0.0001 0.001
+check=$(spectrum build/tests/spectrum_ab.txt | awk '
+    $1 == "gain_db"  && $3 > 6.01 && $3 < 6.03 {ok++}
+    $1 == "thd_db"   && $3 > -40.1 && $3 < -39.9 {ok++}
+    $1 == "spur_dbc" && $3 > -60.1 && $3 < -59.9 {ok++}
+    $1 == "spur_hz"  && $3 == 730 {ok++}
+    END {print ok + 0}')
+if [ "$check" -eq 4 ]; then record pass "spectrum known, larger spur first"; else record fail "spectrum known, larger spur first"; fi
+check=$(spectrum build/tests/spectrum_ba.txt | awk '
+    $1 == "spur_dbc" && $3 > -60.1 && $3 < -59.9 {ok++}
+    $1 == "spur_hz"  && $3 == 1270 {ok++}
+    END {print ok + 0}')
+if [ "$check" -eq 2 ]; then record pass "spectrum known, larger spur second"; else record fail "spectrum known, larger spur second"; fi
+
+head -1999 build/tests/spectrum_ab.txt > build/tests/spectrum_cut.txt
+{ head -100 build/tests/spectrum_ab.txt; echo "5.0e-03 nan"; } > build/tests/spectrum_garbled.txt
+: > build/tests/spectrum_empty.txt
+for case in cut garbled empty; do
+    if spectrum build/tests/spectrum_$case.txt >/dev/null; then
+        record fail "spectrum of the $case record passed"
+    else
+        record pass "spectrum of the $case record fails"
+    fi
+done
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

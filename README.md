@@ -83,6 +83,7 @@ make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (nee
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
 make datasheet DATASHEET_RUN="CI run of commit 1234567"
                  # plots and tables of the datasheet, outside CI (see below)
+make model-records  # the model at every trim code and corner and a long 200 Hz spectrum, outside CI
 ```
 
 `make datasheet` installs matplotlib from PyPI into a virtual environment under `build/venv`, runs
@@ -100,9 +101,10 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 | `xschem/` | leaf cells, one block a schematic |
 | `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
+| `model/` | `ilinlog_biquad_model`, the timed real-number model of the IP for Icarus, around the sequencer's RTL |
 | `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
 | `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/`, and the datasheet's plot and table generators |
-| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/` and the datasheet's data decks in `plots/` |
+| `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/`, the model bench's block decks, scripts and testbenches in `model/` and the datasheet's data decks in `plots/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list, with the crossing and plot configurations in their own folders |
 | `tests/` | own tests (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet with its generated tables and plots, design review and design notes |
