@@ -237,17 +237,22 @@ come within 6% of 1 kHz, which is the case at ff_hot_high (section 7).
 
 The modulation index m is the peak signal current of one input over its
 20 nA quiescent current. The THD row is judged at m = 0.5 and the full-scale
-row at m = 1. At the slow corner the compressor rests near 21 nA, so under
-mismatch a static full-scale input can cut an input diode off in some parts
-(section 7).
+row at m = 1. At m = 1 under mismatch the THD at the slow corner spreads
+from -44.6 to -25.9 dB over 30 samples (stretch row full_scale_mismatch),
+so full scale is specified for the nominal part only (section 7).
 
 6. Model
 --------
 
-The real-number SystemVerilog model ``ilinlog_biquad_model`` stands in for
-the IP in a chip simulation. Its analog pins are real ports and CLK, PD,
-TRIM and READY are logic. The model_cutoff row requires its cutoff within 5%
-of the transistors' at the same corner. Its ports are given below.
+The real-number SystemVerilog model ``ilinlog_biquad_model``
+(``model/ilinlog_biquad_model.sv``) stands in for the IP in a chip
+simulation. It integrates the four log-domain states of the two integrators
+in their translinear form, with the time constant C n U_T / I0, the
+cross-coupled feedback, the damping of integrator 2, the leak and the lift
+lags, and it holds the common-mode path with the loop's gain at 50 Hz, the
+class-A limit of the inputs, the trim code's effect on I0 and the supply
+current. It instantiates the sequencer's RTL, so READY and the wake-up
+phases are those of the logic. Its ports are given below.
 
 .. list-table:: Ports of ilinlog_biquad_model
    :header-rows: 1
@@ -259,15 +264,15 @@ of the transistors' at the same corner. Its ports are given below.
    * - inp, inn
      - real
      - input
-     - Input currents, as at INP and INN
+     - Input currents in A, as at INP and INN
    * - outp, outn
      - real
      - output
-     - Output currents, as at OUTP and OUTN
+     - Output currents in A, as at OUTP and OUTN
    * - idd
      - real
      - output
-     - Analog supply current
+     - Analog supply current in A
    * - clk
      - logic
      - input
@@ -285,24 +290,61 @@ of the transistors' at the same corner. Its ports are given below.
      - output
      - As READY
 
-In a chip simulation the model is instantiated in place of the IP, the
-upstream block drives inp and inn, and the next stage reads outp and outn.
-Before READY the outputs are not valid. The supply current idd can be summed
-with the other blocks' for a power estimate.
+The model's parameters default to the typical corner. The model bench
+takes them at each corner from block runs (the bias blocks for I0 against
+the trim code, each integrator alone for its time constant, leak and
+common-mode gain, integrator 2 for its damping, the common-mode loop for
+its 50 Hz gain) and compares the model's cutoff with the core's AC response
+in the same run. The model_cutoff row requires agreement within 5%.
+
+In a chip simulation the model is compiled with the sequencer
+(``iverilog -g2012 rtl/wake_sequencer.sv model/ilinlog_biquad_model.sv``
+with the chip's own sources, timescale 1 ns / 1 ps) and instantiated in
+place of the IP. The upstream block drives inp and inn, and the next stage
+reads outp and outn. The outputs rest at the precharge level until the
+states settle and are valid once READY is high. A corner other than typical
+is set by overriding the parameters with those that the model bench prints
+at that corner. The model has no distortion, noise, mismatch or range limit
+of the E- mirrors, and its 20 Hz gain is -0.14 to -0.16 dB against -0.24 to
+-0.40 dB on the transistors, so it serves for timing, gain, bandwidth and
+power, and never for linearity.
 
 7. Verification status
 ----------------------
 
 The sign-off runs two configurations. The filter's configuration holds
-every row of section 3 and judges the circuit with the extracted integrators,
-and a planted fault in the common-mode OTA must be caught by the rejection
-row. The drawn integrator has a configuration of its own, which runs Magic's
-and KLayout's DRC, the LVS match and its own row, and a planted layout fault
-must be caught by the LVS. Four crossings of the ranges (ss_cold_low,
-ff_hot_lowvdd, ff_hot_high and ss_hot_high) were run once outside the
-sign-off on each block's shortest bench, and ff_hot_high and ss_hot_high
-are also corners of the sign-off. The results of those runs are kept in the
-design notes, section 7.
+every row of section 3, judges the circuit with the extracted integrators,
+and also runs the model bench, the sequencer's self-checking Icarus bench
+around the model and the stock OpenROAD flow of the sequencer on
+sky130_fd_sc_hd at its slow and fast corners with a 5% derate. The drawn
+integrator has a configuration of its own, which runs Magic's and KLayout's
+DRC, the LVS match and its own row. Four crossings of the ranges
+(ss_cold_low, ff_hot_lowvdd, ff_hot_high and ss_hot_high) were run once
+outside the sign-off on each block's shortest bench, and ff_hot_high and
+ss_hot_high are also corners of the sign-off. The results of those runs are
+kept in the design notes.
+
+Each planted fault below is a patch applied to a copy, and the sign-off
+requires the row named beside it to fail.
+
+.. list-table:: Planted faults
+   :header-rows: 1
+
+   * - Fault
+     - Kind
+     - Caught by
+   * - The OTA's inputs swapped
+     - circuit
+     - cmrr
+   * - Integrator 2's damping gate on the fixed line in the core
+     - circuit, moves the model's figure
+     - model_cutoff
+   * - A dummy capacitor unit tied to a state node
+     - layout
+     - LVS
+   * - The fast line held one cycle too long
+     - logic
+     - sequencer_bench
 
 .. include:: datasheet_tables.rst
    :start-after: .. part: open items

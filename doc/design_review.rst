@@ -313,7 +313,8 @@ scratch ngspice decks of one cell with ideal bias and held state nodes.
        cascodes at W=4 L=4) raises the differential leak of integrator 1
        from 0.003 to 0.021 at fast (design notes 1.17), which costs
        passband gain at every level to win range above m = 0.7.
-     - full_scale_thd at fast and ff_hot_high; open
+     - full_scale_thd at fast and ff_hot_high, which holds m = 1 within
+       its limit there
    * - G2
      - medium
      - A mismatch between the two sides' shared mirrors (sigma of the gain

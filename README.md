@@ -72,7 +72,8 @@ of the unit readout device (design notes 1.16).
 ## 2. Use
 
 The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng), xschem, Icarus Verilog, Magic,
-the SKY130 PDK under `$PDK_ROOT` and `signoff`, the sign-off tool. Only a `signoff run` whose last line
+KLayout, OpenROAD with Yosys and OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3.11, the SKY130
+PDK under `$PDK_ROOT` and `signoff`, the sign-off tool, which the project needs and does not contain. Only a `signoff run` whose last line
 is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list in `signoff/pending`.
 
@@ -80,10 +81,13 @@ list in `signoff/pending`.
 make all         # netlists every schematic, compiles the sequencer and draws the integrator
 make test        # own tests of the bench measurements and datasheet tables, then signoff run on every configuration
 make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
+make sequencer   # the sequencer's self-checking bench around the model, in Icarus
+make flow        # the stock OpenROAD flow of the sequencer, into build/flow
 make crossings   # each block's shortest bench at four crossings of the ranges, outside CI
+make model-records
+                 # the model at every trim code and corner and a long 200 Hz spectrum, outside CI
 make datasheet DATASHEET_RUN="CI run of commit 1234567"
                  # plots and tables of the datasheet, outside CI (see below)
-make model-records  # the model at every trim code and corner and a long 200 Hz spectrum, outside CI
 ```
 
 `make datasheet` installs matplotlib from PyPI into a virtual environment under `build/venv`, runs
@@ -102,6 +106,7 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 | `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
 | `model/` | `ilinlog_biquad_model`, the timed real-number model of the IP for Icarus, around the sequencer's RTL |
+| `flow/` | the stock OpenROAD flow of the sequencer on sky130_fd_sc_hd: settings, constraints, timing report and figures |
 | `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
 | `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/`, and the datasheet's plot and table generators |
 | `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/`, the model bench's block decks, scripts and testbenches in `model/` and the datasheet's data decks in `plots/` |
