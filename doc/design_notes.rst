@@ -480,10 +480,12 @@ was designed, with ideal bias stand-ins around the block.
    figure splits into three factors (attempt 1 at tt): the quiescent state
    ratio over 2 (1.963 / 2 = 0.981), the gain in log terms (0.993) and the
    slope of the readout over the input diode (0.964). With the state ratio
-   made exactly 2 the figure would still read about 0.958 at tt and 0.959
-   at slow. The ratio's shortfall comes from the same loops, whose devices
-   run at 8 to 51 nA, and was not separated from the slope here. The row
-   stays open with its best figure, 0.946 at tt.
+   made exactly 2 the figure would read about 0.958 at tt and 0.959 at
+   slow, inside the limit by under 1%. The ratio's shortfall comes from the
+   same loops, whose devices run at 8 to 51 nA, and was not separated from
+   the slope here. Setting it to 2 would take a weight that is not a whole
+   number of units, which the matched arrays of the cell do not allow. The
+   row stays open with its best figure, 0.946 at tt.
 
 5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
    Wakeup bench at ss, 1.62 V, 70 C with high R and C, extracted integrators,
