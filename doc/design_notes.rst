@@ -484,7 +484,8 @@ was designed, with ideal bias stand-ins around the block.
    slow, inside the limit by under 1%. The ratio's shortfall comes from the
    same loops, whose devices run at 8 to 51 nA, and was not separated from
    the slope here. Setting it to 2 would take a weight that is not a whole
-   number of units, which the matched arrays of the cell do not allow. The
+   number of units, and so break the unit arrays that set the k = 2
+   weights. It was not tried. The
    row stays open with its best figure, 0.946 at tt.
 
 5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
