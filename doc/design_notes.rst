@@ -485,8 +485,8 @@ was designed, with ideal bias stand-ins around the block.
    same loops, whose devices run at 8 to 51 nA, and was not separated from
    the slope here. Setting it to 2 would take a weight that is not a whole
    number of units, and so break the unit arrays that set the k = 2
-   weights. It was not tried. The
-   row stays open with its best figure, 0.946 at tt.
+   weights. It was not tried. The row stays open with its best figure,
+   0.946 at tt.
 
 5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
    Wakeup bench at ss, 1.62 V, 70 C with high R and C, extracted integrators,
