@@ -122,7 +122,7 @@ def read_values(config, values_path):
             raise Failure(f"{place}: value {line['value']!r} is not finite")
         if line["unit"] != spec.get("unit", ""):
             raise Failure(f"{place}: unit {line['unit']!r}, the row has {spec.get('unit', '')!r}")
-        if line["netlist"] not in ("schematic", "layout"):
+        if line["netlist"] not in ("schematic", "layout", "configured"):
             raise Failure(f"{place}: unknown netlist {line['netlist']!r}")
 
         values.append({"spec": spec, "corner": where["corner"], "value": value,

@@ -22,7 +22,8 @@ tied to their sources in deep n-well.
 ## 1. Results
 
 Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
-clean clone of commit 4562923 (its `build/signoff/ilinlog_biquad/spec/values.csv`). Both
+clean clone of commit b0342dc (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
+is SIGNOFF PASS. Both
 integrators are simulated from their extracted layout (Magic, capacitance only), and every other
 block from its schematic (xschem leaf cells netlisted with the kit's devices, junction areas and
 estimated wire loads). Signoff's own table calls such a row "met on the schematic", because not
@@ -59,13 +60,19 @@ only that corner is run. The open items of the project are listed in `signoff/pe
 | Dynamic range, .noise estimate (stretch) | at least 55 dB | 49.2 dB | 50.2 dB | 47.9 dB | 50.3 dB | 49.6 dB | noise |
 | Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 2.76 % | 4.04 % | 1.16 % | 8.98 % | 4.04 % | trim |
 | Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 4.36 % | 4.77 % | 3.91 % | | | cmrr |
+| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -25.9 dB | | | | full_scale |
+| Model cutoff against the transistors (model and schematic) | at most 5% | 0.63 % | 0.88 % | 0.09 % | 0.33 % | 1.09 % | model |
+| Failures of the sequencer's Icarus bench (RTL) | 0 | 0 | | | | | sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 24412 ns, 0.125 ns | | | | | flow |
+| Routing, DRC and antenna violations (routed) | 0 | 0 | | | | | flow |
 
 The drawn integrator has its own configuration, `signoff/log_integrator.toml`, in the same run.
 It passes Magic's and KLayout's DRC and the LVS match, its planted layout fault is caught by the
 LVS, and its cell is 295 x 457 um. Its own row, the common-mode DC gain of one integrator against
 the prototype's 1, reads 0.936 to 0.942 at the five corners against the project's limit of 0.95 to
-1.05 and stays open. The cell itself is exact in log terms (0.993), and the shortfall is the slope
-of the unit readout device (design notes 1.16).
+1.05 and stays open, so that configuration ends SIGNOFF OPEN. The cell itself is exact in log terms
+(0.993), and the shortfall is the kit's weak-inversion slope between the input level and the
+state level (design notes 1.16 and 5.6, three attempts).
 
 ![log_integrator layout](doc/log_integrator.png)
 
