@@ -277,12 +277,60 @@ was designed, with ideal bias stand-ins around the block.
    to -37.4 dB at tt. The nominal part at slow reads -39.3 dB. The fixed
    line raised by 1.2 times (fraction device L=5.2 in place of 6.25, scratch
    netlist) left the spread where it was (-45.1 to -26.4 dB), so the
-   quiescent state against the 20 nA input does not set it. A scratch probe
-   of the two worst and two best samples showed the input diodes of the
-   worst swinging 68 mV below rest at the trough, against 75 to 90 mV in the
-   best, so the input does not cut off there. The cause lies after the
-   compressor and is not found yet. The row is a stretch row, because the
-   specification judges THD at m = 0.5.
+   quiescent state against the 20 nA input does not set it.
+
+   Copies of the decks of the two worst and two best samples, run with
+   signoff's start-up file so that they draw the same mismatch, printed the
+   operating point and the swings:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - THD
+        - A states at rest
+        - Y states at rest
+        - Outputs at rest
+        - Output trough
+        - Input diode swing
+      * - 3
+        - -25.9 dB
+        - 454 / 452 mV
+        - 433 / 426 mV
+        - 21.0 / 17.7 nA
+        - 0.78 / 0.25 nA
+        - -106 / -111 mV
+      * - 12
+        - -26.6 dB
+        - 458 / 447 mV
+        - 433 / 422 mV
+        - 20.9 / 15.7 nA
+        - 2.3 / 0.23 nA
+        - -138 / -195 mV
+      * - 2
+        - -44.6 dB
+        - 470 / 465 mV
+        - 446 / 441 mV
+        - 30.1 / 26.3 nA
+        - 9.5 / 6.1 nA
+        - -95 / -94 mV
+      * - 27
+        - -43.5 dB
+        - 472 / 468 mV
+        - 448 / 442 mV
+        - 31.3 / 26.8 nA
+        - 12.6 / 6.6 nA
+        - -87 / -79 mV
+
+   The input diodes rest at 431 to 434 mV in every sample, but the states
+   of the worst samples rest 10 to 20 mV lower, so their output troughs fall
+   under 1 nA and clip, and in sample 12 one input diode also swings nearly
+   to cut-off. The rest level of the states under mismatch is set by the
+   weights of the translinear loops. That points to the shared E- mirrors,
+   whose gain spreads most (design review G2), but the devices were not
+   separated here. Larger mirror units are the next step, and they move
+   drawn devices. The row is a stretch row, because the specification
+   judges THD at m = 0.5.
 
 4. Sequencer co-simulation
 --------------------------
