@@ -220,13 +220,13 @@ because the sequencer then holds its state and the filter needs no clock.
 5.3 Trim
 ~~~~~~~~
 
-The trimmed lines carry I_ref (8 + code)/24 per unit, so the cutoff follows
-8 + code nearly in proportion. Code 4 is mid-scale, and the codes span 0.667
-to 1.25 times the mid-scale cutoff in steps of about 8.3% of it. To trim a
-part, the -3 dB frequency f4 is measured at code 4, the code
-round(12 x 1 kHz / f4) - 8, limited to 0 to 7, is applied, and the cutoff is
-measured again. A part whose mid-scale cutoff is under about 750 Hz cannot
-come within 6% of 1 kHz, which is the case at ff_hot_high (section 7).
+The trimmed lines carry I_ref (6 + code)/20 per unit, so the cutoff follows
+6 + code nearly in proportion. Code 4 is mid-scale, and the codes span 0.6
+to 1.3 times the mid-scale cutoff in steps of 10% of it. To trim a part, the
+-3 dB frequency f4 is measured at code 4, the code round(10 x 1 kHz / f4) - 6,
+limited to 0 to 7, is applied, and the cutoff is measured again. Mid-scale
+cutoffs from about 730 Hz to 1.7 kHz can be brought within 6% of 1 kHz, which
+covers every corner of section 3.
 
 .. include:: datasheet_plots.rst
    :start-after: .. part: trim

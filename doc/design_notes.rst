@@ -211,6 +211,20 @@ was designed, with ideal bias stand-ins around the block.
    floated at 0.66 V and pulled the DAC node by 9 to 17 mV when a switch
    closed. The switches sit below the cascodes and the units are W=1 L=5.
 
+2.7 Trim range against high passives
+   With I_T = I_ref (8 + code)/24 the codes spanned 0.667 to 1.25 times
+   the mid-scale cutoff. High R and C with ff devices put the mid-scale
+   cutoff at 730 Hz in the trim bench (27 C, 1.8 V), so the top code gave
+   910 Hz, 8.98% from 1 kHz (trim bench at ff_hot_high, CI run of b0342dc).
+   The input stack is now 5 units and the trimmed and fast bases 6 units
+   each, so I_T = I_ref (6 + code)/20. Mid-scale is unchanged, the codes
+   span 0.6 to 1.3 times it in steps of 10%, and fast still doubles every
+   code. The fixed line keeps 2 x 0.65 I_ref with 6 units and a half unit
+   of L=10. The best code now lies within 0.26 to 5.40% of 1 kHz at the five
+   corners (code 7 at ff_hot_high), and no other figure of the benches moved
+   by more than 1% of its value (every bench but the mismatch runs, at the
+   five corners, scratch copy of the tree).
+
 3. Compressor and common-mode loop
 ----------------------------------
 

@@ -11,7 +11,7 @@
 module ilinlog_biquad_model #(
     // bias: I0 = I0_MID (1 + TRIM_STEP (code - 4)), FAST_GAIN times that in fast
     parameter real I0_MID          = 9.991e-9,
-    parameter real TRIM_STEP       = 0.0832,
+    parameter real TRIM_STEP       = 0.0998,
     parameter real FAST_GAIN       = 1.998,
     parameter real I_FIXED         = 13.11e-9,
     parameter real BIAS_TAU        = 20.0e-6,

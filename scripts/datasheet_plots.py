@@ -247,7 +247,7 @@ def render(arguments, codes):
               "   * - Code", "     - Trim current (of mid-scale)"]
     lines += [f"     - {corner} (Hz)" for corner in CORNERS]
     for code in range(8):
-        lines += [f"   * - {code}", f"     - {(8 + code) / 12:.3f}"]
+        lines += [f"   * - {code}", f"     - {(6 + code) / 10:.3f}"]
         lines += [f"     - {codes[corner][code]:.0f}" for corner in CORNERS]
     lines += [""]
     lines += figure_block(
