@@ -762,10 +762,11 @@ model with each corner's parameters at every trim code and under a 1 s,
 records". The run behind the figures below was made on the schematic blocks
 with the extracted integrators.
 
-The model's cutoff at mid-scale trim lies within 0.09 to 1.09% of the
-transistors at every corner. Over the codes it steps by 8.3% of the
-mid-scale cutoff a code, as I0 does in the bias runs, from 630 to 1180 Hz at
-tt and from 479 to 896 Hz at ff_hot_high. The transistors were not run at
+The model's cutoff at mid-scale trim lies within 0.11 to 1.07% of the
+transistors at every corner. Over the codes it steps by 10% of the
+mid-scale cutoff a code, as I0 does in the bias runs, from 567 to 1227 Hz at
+tt and from 431 to 932 Hz at ff_hot_high (make model-records after the trim
+change of note 2.7). The transistors were not run at
 the other codes here, and their trim search is its own bench.
 
 The model's 200 Hz spectrum has its harmonics at -206 to -223 dB and no
