@@ -219,11 +219,21 @@ was designed, with ideal bias stand-ins around the block.
    The input stack is now 5 units and the trimmed and fast bases 6 units
    each, so I_T = I_ref (6 + code)/20. Mid-scale is unchanged, the codes
    span 0.6 to 1.3 times it in steps of 10%, and fast still doubles every
-   code. The fixed line keeps 2 x 0.65 I_ref with 6 units and a half unit
-   of L=10. The best code now lies within 0.26 to 5.40% of 1 kHz at the five
-   corners (code 7 at ff_hot_high), and no other figure of the benches moved
-   by more than 1% of its value (every bench but the mismatch runs, at the
-   five corners, scratch copy of the tree).
+   code. The fixed line has 6 units and a fraction by length. The best
+   code now lies within 0.26 to 5.40% of 1 kHz at the five corners (code 7
+   at ff_hot_high), and no other figure of the benches moved by more than 1%
+   of its value (every bench but the mismatch runs, at the five corners,
+   scratch copy of the tree, with the fraction at L=10).
+
+   A review of the change found the L=10 fraction at 0.60 of a unit, not
+   0.5, so the fixed line rose by 0.58% at tt. With L=10.5 it is within
+   0.17% of its old value (13.13 nA against 13.11 nA a unit, operating point
+   of the cell at tt with 20 nA of I_ref). The review also found that the
+   first steps of the wider trim (7/6 and 8/7) leave gaps at mid-scale
+   cutoffs of 1325 to 1343 Hz and 1514 to 1567 Hz, where no code comes within
+   6%. In the trim bench's conditions (27 C, 1.8 V) the mid-scale cutoff
+   spans 730 Hz (high R and C) to 1208 Hz (low R and C), so no corner
+   reaches the gaps, and the old trim could not reach 730 Hz.
 
 3. Compressor and common-mode loop
 ----------------------------------

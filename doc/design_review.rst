@@ -325,3 +325,45 @@ scratch ngspice decks of one cell with ideal bias and held state nodes.
        samples at tt, slow and fast. Larger mirror units would reduce it.
      - cmrr_mismatch
 
+
+7. Review of the change to the trim range
+-----------------------------------------
+
+The change to the bias mirror (a 5-unit input stack, 6-unit trimmed and fast
+bases, so that the trim spans 0.6 to 1.3 times mid-scale in steps of 10%) was
+given, with the specification alone, to a reviewer who had no part in it. The
+reviewer worked by arithmetic and scratch ngspice decks of the cell with an
+ideal reference current, over the codes, fast mode, enable, power-down and 60
+mismatch seeds at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - medium
+     - The first steps (7/6 and 8/7) are wider than 12%, so a part whose
+       mid-scale cutoff lies at 1325 to 1343 Hz or 1514 to 1567 Hz has no
+       code within 6% of 1 kHz. The old trim had no gap up to 1590 Hz.
+     - None. In the trim conditions (27 C, 1.8 V) the mid-scale cutoff
+       spans 730 to 1208 Hz over the corners, below both gaps. A uniform
+       3-bit trim cannot reach both 1.29 times and steps of 12% at once.
+     - trimmed_cutoff (stretch) at every corner
+   * - T2
+     - low
+     - At ff_hot_high the best code is the last one and leaves 0.6% to the
+       6% limit. The sigma of the code-7 current under mismatch is 2.76% at
+       tt, so some parts miss at that corner.
+     - None. The row is a stretch row judged on the nominal part.
+     - trimmed_cutoff (stretch)
+   * - T3
+     - low
+     - The fraction device of the fixed line at L=10 carries 0.60 of a unit,
+       not 0.5, so the fixed line rose by 0.58% at tt.
+     - L=10.5, within 0.17% of the old fixed current (design notes 2.7).
+     - every row of the filter configuration
