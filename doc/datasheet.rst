@@ -224,9 +224,9 @@ The trimmed lines carry I_ref (6 + code)/20 per unit, so the cutoff follows
 6 + code nearly in proportion. Code 4 is mid-scale, and the codes span 0.6
 to 1.3 times the mid-scale cutoff in steps of 10% of it. To trim a part, the
 -3 dB frequency f4 is measured at code 4, the code round(10 x 1 kHz / f4) - 6,
-limited to 0 to 7, is applied, and the cutoff is measured again. Mid-scale
-cutoffs from about 730 Hz to 1.7 kHz can be brought within 6% of 1 kHz, which
-covers every corner of section 3.
+limited to 0 to 7, is applied, and the cutoff is measured again. Every
+mid-scale cutoff from about 730 Hz to 1.32 kHz can be brought within 6% of
+1 kHz. At 27 C and 1.8 V the corners of section 3 give 730 to 1208 Hz.
 
 .. include:: datasheet_plots.rst
    :start-after: .. part: trim
@@ -238,7 +238,7 @@ covers every corner of section 3.
 The modulation index m is the peak signal current of one input over its
 20 nA quiescent current. The THD row is judged at m = 0.5 and the full-scale
 row at m = 1. At m = 1 under mismatch the THD at the slow corner spreads
-from -44.6 to -25.9 dB over 30 samples (stretch row full_scale_mismatch),
+from -44.8 to -21.2 dB over 30 samples (stretch row full_scale_mismatch),
 so full scale is specified for the nominal part only (section 7).
 
 6. Model

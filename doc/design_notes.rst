@@ -297,8 +297,9 @@ was designed, with ideal bias stand-ins around the block.
 
 3.8 Full scale under mismatch at the slow corner
    The full_scale bench (core THD at 200 Hz and m = 1, 30 mismatch samples)
-   reads -44.6 to -25.9 dB at slow, with 10 samples above -30 dB, and -49.9
-   to -37.4 dB at tt. The nominal part at slow reads -39.3 dB. The fixed
+   read -44.6 to -25.9 dB at slow, with 10 samples above -30 dB, and -49.9
+   to -37.4 dB at tt, before the trim change of note 2.7 (CI run of
+   b0342dc and a scratch run). The nominal part at slow reads -39.3 dB. The fixed
    line raised by 1.2 times (fraction device L=5.2 in place of 6.25, scratch
    netlist) left the spread where it was (-45.1 to -26.4 dB), so the
    quiescent state against the 20 nA input does not set it.
@@ -355,6 +356,11 @@ was designed, with ideal bias stand-ins around the block.
    separated here. Larger mirror units are the next step, and they move
    drawn devices. The row is a stretch row, because the specification
    judges THD at m = 0.5.
+
+   The trim change of note 2.7 removed devices from the bias mirror, so
+   every mismatch draw after it differs. The CI run of 8b9d7c8 reads -44.8
+   to -21.2 dB over the 30 samples at slow, with 8 above -30 dB. The table
+   above comes from the draws before the change.
 
 4. Sequencer co-simulation
 --------------------------

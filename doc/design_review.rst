@@ -278,7 +278,7 @@ scratch ngspice decks with ideal bias sources. The findings are below.
        the reviewer's 30 samples) cuts it off in about half the parts. This
        was so before the change (design review C4).
      - None yet. The full_scale_mismatch row (stretch) runs the 30 samples
-       at slow: 10 of them are above -30 dB (worst -25.9 dB). In the worst
+       at slow: 8 of them are above -30 dB (worst -21.2 dB). In the worst
        samples the states rest 10 to 20 mV low, so the output trough clips,
        and in one an input diode also nears cut-off (design notes 3.8).
      - full_scale_thd at every corner; full_scale_mismatch (stretch) at

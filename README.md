@@ -22,7 +22,7 @@ tied to their sources in deep n-well.
 ## 1. Results
 
 Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
-clean clone of commit b0342dc (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
+clean clone of commit 8b9d7c8 (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
 is SIGNOFF PASS. Both
 integrators are simulated from their extracted layout (Magic, capacitance only), and every other
 block from its schematic (xschem leaf cells netlisted with the kit's devices, junction areas and
@@ -37,7 +37,9 @@ the typical characteristics, the wake-up timing, the trim procedure and the mode
 generated from the values of the run that it names, so they and the table below must come from the
 same run.
 
-The table below gives each row of the specification and the project's own rows. Where the
+The mismatch rows differ from earlier runs because the trim change of design notes 2.7 removed
+devices from the bias mirror, which moves every seeded draw. The table below gives each row of the
+specification and the project's own rows. Where the
 specification sets a row at one corner (gain and supply current at tt, power-down current at fast),
 only that corner is run. The open items of the project are listed in `signoff/pending`.
 
@@ -45,23 +47,23 @@ only that corner is run. The open items of the project are listed in `signoff/pe
 |---|---|---|---|---|---|---|---|
 | Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | -0.27 dB | | | | | function |
 | Rejection of 6 kHz against 200 Hz | at least 20 dB | 33.0 dB | 36.6 dB | 29.1 dB | 37.7 dB | 37.0 dB | function |
-| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 950 Hz | 776 Hz | 1189 Hz | 720 Hz | 754 Hz | response |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 950 Hz | 775 Hz | 1189 Hz | 720 Hz | 754 Hz | response |
 | CMRR at 50 Hz, nominal | at least 40 dB | 46.8 dB | 46.8 dB | 46.8 dB | 47.1 dB | 46.9 dB | cmrr |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 43.9 dB | 43.2 dB | 44.3 dB | | | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 45.0 dB | 44.3 dB | 45.1 dB | | | cmrr |
 | Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.22 % | 0.40 % | 0.13 % | 0.28 % | 0.32 % | distortion |
-| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -59.0 dB | -57.4 dB | -59.1 dB | -58.6 dB | -58.5 dB | distortion |
+| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -59.0 dB | -57.5 dB | -59.1 dB | -58.6 dB | -58.5 dB | distortion |
 | Power-down release to READY | at most 2 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | wakeup |
-| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.55 % | 0.66 % | 0.53 % | 0.77 % | 0.87 % | wakeup |
-| Analog supply current after READY | at most 1.0 uA at tt | 0.808 uA | | | | | wakeup |
-| Analog power-down current | at most 20 nA at fast | | | 3.79 nA | | | wakeup |
-| Common-mode loop phase margin | at least 45 deg | 64.2 deg | 63.1 deg | 65.0 deg | 60.7 deg | 61.5 deg | cmfb_loop |
-| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.6 us | 17.4 us | 15.4 us | startup |
-| THD at m = 1 (own row) | at most -30 dB | -46.6 dB | -39.3 dB | -53.9 dB | -44.2 dB | -46.0 dB | noise |
+| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.55 % | 0.66 % | 0.52 % | 0.77 % | 0.87 % | wakeup |
+| Analog supply current after READY | at most 1.0 uA at tt | 0.809 uA | | | | | wakeup |
+| Analog power-down current | at most 20 nA at fast | | | 3.78 nA | | | wakeup |
+| Common-mode loop phase margin | at least 45 deg | 64.3 deg | 63.1 deg | 65.0 deg | 60.7 deg | 61.5 deg | cmfb_loop |
+| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | startup |
+| THD at m = 1 (own row) | at most -30 dB | -46.6 dB | -39.5 dB | -53.9 dB | -44.2 dB | -46.0 dB | noise |
 | Dynamic range, .noise estimate (stretch) | at least 55 dB | 49.2 dB | 50.2 dB | 47.9 dB | 50.3 dB | 49.6 dB | noise |
-| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 2.76 % | 4.04 % | 1.16 % | 8.98 % | 4.04 % | trim |
-| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 4.36 % | 4.77 % | 3.91 % | | | cmrr |
-| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -25.9 dB | | | | full_scale |
-| Model cutoff against the transistors (model and schematic) | at most 5% | 0.63 % | 0.88 % | 0.09 % | 0.33 % | 1.09 % | model |
+| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 4.30 % | 0.26 % | 2.83 % | 5.40 % | 0.26 % | trim |
+| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 3.91 % | 4.29 % | 3.46 % | | | cmrr |
+| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -21.2 dB | | | | full_scale |
+| Model cutoff against the transistors (model and schematic) | at most 5% | 0.63 % | 0.87 % | 0.09 % | 0.33 % | 1.08 % | model |
 | Failures of the sequencer's Icarus bench (RTL) | 0 | 0 | | | | | sequencer |
 | Worst setup and hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 24412 ns, 0.125 ns | | | | | flow |
 | Routing, DRC and antenna violations (routed) | 0 | 0 | | | | | flow |
