@@ -91,13 +91,17 @@ def save(figure, path):
         raise Failure(f"{path} is {os.path.getsize(path)} bytes, over {LARGEST_PNG}")
 
 
-def plot_response(root, path):
+def corner_curves(root, bench, column):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        frequency, gain = read_columns(
-            os.path.join(run_folder(root, "response_curve", corner), "response_curve.txt"),
-            ["gain_db"])
-        axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
+        frequency, values = read_columns(
+            os.path.join(run_folder(root, bench, corner), f"{bench}.txt"), [column])
+        axes.semilogx(frequency, values, color=COLOURS[corner], label=corner)
+    return figure, axes
+
+
+def plot_response(root, path):
+    figure, axes = corner_curves(root, "response_curve", "gain_db")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
     axes.set_ylim(-80, 5)
@@ -107,12 +111,7 @@ def plot_response(root, path):
 
 
 def plot_cmrr(root, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        frequency, rejection = read_columns(
-            os.path.join(run_folder(root, "cmrr_curve", corner), "cmrr_curve.txt"),
-            ["cmrr_db"])
-        axes.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
+    figure, axes = corner_curves(root, "cmrr_curve", "cmrr_db")
     axes.plot([50], [40], "x", color="black", markersize=8, label="limit, 50 Hz")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Common-mode rejection (dB)")
