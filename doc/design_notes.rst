@@ -304,9 +304,11 @@ was designed, with ideal bias stand-ins around the block.
    netlist) left the spread where it was (-45.1 to -26.4 dB), so the
    quiescent state against the 20 nA input does not set it.
 
-   Copies of the decks of the two worst and two best samples, run with
-   signoff's start-up file so that they draw the same mismatch, printed the
-   operating point and the swings:
+   The first copies of the sample decks ran without signoff's start-up
+   file (ngbehavior=hsa), so they drew other mismatch and pointed away from
+   the cause (the worst of them read -43.4 dB, not -25.9 dB). Copies run with
+   that file reproduce each sample's figure, and they printed the operating
+   point and the swings of the two worst and two best samples:
 
    .. list-table::
       :header-rows: 1
