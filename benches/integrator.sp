@@ -91,41 +91,59 @@ xrb rail nbias_fixed 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ------------------------------------------------------------------------------
-* Input and feedback states, unit diodes with unit lifts
+* Input and feedback states
 * ------------------------------------------------------------------------------
 
-.subckt state_lift vdda vss node lift pbias nbias
-xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xsource lift pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xlift lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xsink node nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-.ends state_lift
-
-.subckt integrator_lift vdda vss node lift pbias nbias
-xdiode node node vss vss sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xsource lift pbias vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xlift1 lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xlift2 lift lift node node sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
-xsink node nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20
-+      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-.ends integrator_lift
-
+* The input nodes copy the compressor's, a half-unit diode with a two-unit
+* lift. The feedback nodes are unit diodes with two-unit lifts.
 iin_p  0 u_p  dc {state_u} ac {ac_p}
 iin_n  0 u_n  dc {state_u} ac {ac_n}
 ifb_p  0 y_n  dc {state_u} ac {fb_p}
 ifb_n  0 y_p  dc {state_u} ac {fb_n}
-xinput_p    vdda 0 u_p lu_p pbias_trim nbias_trim state_lift
-xinput_n    vdda 0 u_n lu_n pbias_trim nbias_trim state_lift
-xfeedback_p vdda 0 y_n ly_n pbias_trim nbias_trim integrator_lift
-xfeedback_n vdda 0 y_p ly_p pbias_trim nbias_trim integrator_lift
+
+xd_u_p u_p u_p 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
++      ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xs_u_p lu_p pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xl1_u_p lu_p lu_p u_p u_p sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_u_p lu_p lu_p u_p u_p sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xk_u_p u_p nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+xd_u_n u_n u_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
++      ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+xs_u_n lu_n pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xl1_u_n lu_n lu_n u_n u_n sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_u_n lu_n lu_n u_n u_n sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xk_u_n u_n nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+xd_y_n y_n y_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xs_y_n ly_n pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xl1_y_n ly_n ly_n y_n y_n sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_y_n ly_n ly_n y_n y_n sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xk_y_n y_n nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+xd_y_p y_p y_p 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xs_y_p ly_p pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xl1_y_p ly_p ly_p y_p y_p sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_y_p ly_p ly_p y_p y_p sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xk_y_p y_p nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
++      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ------------------------------------------------------------------------------
 * Integrator under test, wired as integrator 1

@@ -20,7 +20,9 @@ with their bodies tied to their sources in deep n-well.
 
 The input compressor turns the two input currents into log-domain voltages.
 Two log integrators form the biquad, and the expander turns the Y states back
-into output currents. A PTAT beta-multiplier reference and a trimmed mirror
+into output currents. The compressor's diodes are half units, so they run at
+the current density of the states and of the expander's units, and the kit's
+weak-inversion slope cancels between input and output. A PTAT beta-multiplier reference and a trimmed mirror
 bias every block, and a precharge replica sets the integrator states before
 they settle. A wake-up sequencer, clocked from CLK, releases the bias, the
 precharge and a fast settling phase in turn after PD falls, and then asserts
@@ -305,8 +307,8 @@ reads outp and outn. The outputs rest at the precharge level until the
 states settle and are valid once READY is high. A corner other than typical
 is set by overriding the parameters with those that the model bench prints
 at that corner. The model has no distortion, noise, mismatch or range limit
-of the E- mirrors, and its 20 Hz gain is -0.14 to -0.16 dB against -0.24 to
--0.40 dB on the transistors, so it serves for timing, gain, bandwidth and
+of the E- mirrors, and its 20 Hz gain is +0.10 to +0.31 dB against +0.01 to
++0.39 dB on the transistors, so it serves for timing, gain, bandwidth and
 power, and never for linearity.
 
 7. Verification status

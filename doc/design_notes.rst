@@ -144,7 +144,7 @@ was designed, with ideal bias stand-ins around the block.
    39.1 mV. The kit's unit is not one exponential over that factor of two.
    The bench now also prints cm_gain_log, the same gain in log terms (0.993
    at every corner), and the row stays on cm_gain. A wider unit at a lower
-   density does not mend it (note 5.6).
+   density does not mend it (note 5.6). Note 1.18 gives the fix.
 
 1.17 PMOS mirror range at the fast, hot corner
    The fix proposed for the shared E- PMOS mirror's range (design review
@@ -171,6 +171,58 @@ was designed, with ideal bias stand-ins around the block.
    integrator 1 rises three- to sevenfold, which costs passband gain at
    every level to win range only above m = 0.7. The cell keeps its sizes,
    and the finding stays open.
+
+1.18 Compressor at the state density
+   The loss of note 1.16 and the state ratio of note 5.6 (1.963 for 2) come
+   from loops whose devices run at unlike densities. The compressor diode ran
+   at 26 nA a unit while the states and the expander run at 51 nA, and the
+   one-unit compressor lift ran at I_T while the E+ unit that it drives runs
+   at I_T/2. An operating point of the integrator bench put the input E+
+   current 2.5% under U I_T / X. The compressor diode and its sense replica
+   are now half units (W=8 L=4) and the compressor lift is two units, as
+   every integrator lift is. The loop keeps its weight in ideal exponentials,
+   and each device now faces one at its own density. The integrator bench
+   reads cm_gain 1.000 / 1.012 / 0.983 / 0.983 / 1.003 at tt / slow / fast /
+   ff_hot_high / ss_hot_high (extracted cell), and the state ratio 1.992 to
+   2.011. At equal V_GS a W=8 L=4 device carries 0.488 to 0.498 of a unit
+   (the review's device sweeps, design review section 8), so part of the
+   move is a 0.4 to 2.4% higher input weight rather than the slope. The
+   passband gain moved from -0.27 to +0.25 dB at tt (function bench), and
+   the output noise from 98.6 to 102.4 pA rms at tt (noise bench). A W=16 L=8
+   diode, the same W/L at four times the area, read 0.73, because the longer
+   device has another threshold.
+
+1.19 Precharge after the compressor change
+   With the input weight of note 1.18 the states settled 1.2 to 2.6 mV above
+   their precharge levels (operating points of the core with pre high and
+   low), and the wake-up error read 1.08% at ss_hot_high and 1.06% at
+   ff_hot_high (sign-off run of the filter configuration). The replica ratios
+   are now 33 and 34 fixed units over 8 and 16 diodes, which sit within
+   0.2 mV of the settled states at slow and ss_hot_high and up to 1.5 mV above
+   them at the fast corners. The rest of the error is the kick when fast
+   falls (note 4.4), which is 1.7 mV on A at ss_hot_high with either ratio.
+   Runs of the wakeup bench with scratch netlists:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - A and Y ratios
+        - ss_hot_high
+        - ff_hot_high
+      * - 31/8 and 32/16
+        - 1.08%
+        - 1.06%
+      * - 32/8 and 33/16
+        - 1.01%
+        - 0.99%
+      * - 33/8 and 33/16
+        - 0.96%
+        - 0.92%
+      * - 33/8 and 34/16
+        - 0.95%
+        - 0.91%
+
+   With 33/8 and 34/16 the error is 0.69 / 0.83 / 0.61% at tt / slow / fast.
 
 2. Bias
 -------
@@ -364,6 +416,42 @@ was designed, with ideal bias stand-ins around the block.
    to -21.2 dB over the 30 samples at slow, with 8 above -30 dB. The table
    above comes from the draws before the change.
 
+   After the compressor change of note 1.18 the sign-off run of the filter
+   configuration read -43.7 to -21.6 dB, with 11 samples above -30 dB, from
+   draws that moved again with the device list.
+
+3.9 Common-to-differential rejection under mismatch
+   After the compressor change of note 1.18 the worst of 30 samples read
+   42.5 / 41.8 / 43.6 dB at tt / slow / fast (cmrr bench), against 45.0 /
+   44.3 / 45.1 dB before, each time from sample 7 and from the common to
+   differential part. Runs of the nominal cmrr deck at slow with the width
+   of one device at a time raised by 1% (schematic integrators, where a
+   device of the cell moves in both integrators at once) gave the conversion
+   below, as the differential output over the common input at 50 Hz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Device (p side)
+        - Conversion for 1%
+      * - correction sinks MCP1, MCP2
+        - 5.3e-3, 4.7e-3
+      * - integrator leak sink, E- mirror diodes and outputs
+        - 0.6e-4 to 1.5e-4
+      * - E+, self and cross units, expander unit
+        - 0.2e-4 to 0.7e-4
+      * - compressor lift units and lift sink
+        - 1.3e-5 to 3.1e-5
+      * - compressor diode MDP, sense replica MSP
+        - 4e-6, below 1e-9
+
+   The correction sinks, which carry the whole common-mode input, set the
+   common to differential part, and the half-unit diode adds nothing that
+   shows. The root mean square of the conversion over the 30 samples at
+   slow rose from 0.0030 to 0.0036, which lies within the spread of 30 draws
+   that moved with the device list. The row (40 dB) is met, and the aim of
+   43 dB of note 5.3 is missed at tt and slow.
+
 4. Sequencer co-simulation
 --------------------------
 
@@ -552,6 +640,10 @@ was designed, with ideal bias stand-ins around the block.
         - W=32 L=4 unit in every translinear device of the cell and the
           fixtures (schematic)
         - 0.946 / 0.943 / 0.940
+      * - 4
+        - half-unit compressor diode, two-unit compressor lift (note 1.18),
+          extracted cell
+        - 1.000 / 1.012 / 0.983
 
    The kit's weak-inversion slope rises by 2 to 4% for each doubling of
    the current in every device that it offers (nfet, nfet_lvt and pfet
@@ -565,8 +657,11 @@ was designed, with ideal bias stand-ins around the block.
    same loops, whose devices run at 8 to 51 nA, and was not separated from
    the slope here. Setting it to 2 would take a weight that is not a whole
    number of units, and so break the unit arrays that set the k = 2
-   weights. It was not tried. The row stays open with its best figure,
-   0.946 at tt.
+   weights. It was not tried.
+
+   Attempt 4 put the compressor diode at the density of the states and its
+   lift at the density of the E+ units (note 1.18). The row reads 0.983 to
+   1.012 at the five corners on the extracted cell, and it is met.
 
 5.7 wakeup_error at ss_hot_high (at most 1% of full scale)
    Wakeup bench at ss, 1.62 V, 70 C with high R and C, extracted integrators,
@@ -604,9 +699,11 @@ was designed, with ideal bias stand-ins around the block.
    threshold 2.4 mV higher at the slow corner (1.0281 V against 1.0256 V), and
    cm_gain moved from 0.929 to 0.915 at slow and from 0.931 to 0.962 at fast.
    The cause was not isolated. The bench's bias fixtures are written as plain
-   kit instances. The input and feedback state fixtures are still two small
-   subcircuits of the bench (state_lift and integrator_lift), which were not
-   checked against plain instances.
+   kit instances. The input and feedback state fixtures were two small
+   subcircuits of the bench until the compressor change of note 1.18, and
+   they are now plain instances too. With that change in place, both forms
+   gave the same cm_gain, dm_leak and state ratio to five digits at the five
+   corners (integrator bench).
 
 6.3 Metal over the MIM top plate
    The first extraction gave 2.12 and 2.21 pF of wiring on xp and xn. A
@@ -639,10 +736,10 @@ was designed, with ideal bias stand-ins around the block.
 crossings of the ranges. The corners are ss_cold_low (ss, 1.62 V, 0 C, low R
 and C), ff_hot_lowvdd (ff, 1.62 V, 70 C, low R and C), ff_hot_high (ff, 1.98 V,
 70 C, high R and C) and ss_hot_high (ss, 1.62 V, 70 C, high R and C). The
-table below holds the run made after the nbias_trim change of note 4.4, with
-the extracted integrators and every other block as a schematic. The rejection
-is the nominal part, without mismatch samples, and the supply current is
-printed only, because its row is judged at tt.
+table below holds the run made after the compressor and precharge changes of
+notes 1.18 and 1.19, with the extracted integrators and every other block as
+a schematic. The rejection is the nominal part, without mismatch samples, and
+the supply current is printed only, because its row is judged at tt.
 
 .. list-table::
    :header-rows: 1
@@ -653,82 +750,76 @@ printed only, because its row is judged at tt.
      - ff_hot_high
      - ss_hot_high
    * - Cutoff (Hz)
-     - 1286
-     - 1183
-     - 719.7
-     - 753.8
+     - 1285
+     - 1182
+     - 719.3
+     - 753.3
    * - DC gain (dB)
-     - -0.24
-     - -0.39
-     - -0.40
-     - -0.36
+     - +0.42
+     - +0.04
+     - +0.01
+     - +0.19
    * - CMRR, nominal (dB)
-     - 46.7
-     - 46.7
+     - 46.6
+     - 46.6
      - 47.1
-     - 46.9
+     - 46.8
    * - THD at m = 0.5 (dB)
-     - -59.5
-     - -59.1
-     - -58.6
-     - -58.5
+     - -59.6
+     - -59.3
+     - -58.3
+     - -58.1
    * - Output common-mode shift (%)
-     - 0.13
-     - 0.12
-     - 0.29
-     - 0.33
+     - 0.18
+     - 0.10
+     - 0.32
+     - 0.38
    * - Wake-up error at READY (% of full scale)
-     - 0.53
-     - 0.67
-     - 0.83
-     - 1.07 (missed)
-   * - Same, 15 fast of 42 settle cycles
-     - 0.41
-     - 0.54
-     - 0.77
-     - 0.87
-   * - READY (ms), then with 42 cycles
-     - 1.92, 1.95
-     - 1.92, 1.95
-     - 1.92, 1.95
-     - 1.92, 1.95
+     - 0.49
+     - 0.62
+     - 0.91
+     - 0.95
+   * - READY (ms)
+     - 1.95
+     - 1.95
+     - 1.95
+     - 1.95
    * - Supply current after READY (uA)
      - 0.89
      - 1.05
      - 0.81
      - 0.81
    * - Power-down current (nA)
-     - 0.30
-     - 2.57
-     - 3.88
-     - 1.24
+     - 0.24
+     - 2.61
+     - 4.01
+     - 1.26
    * - Common-mode loop phase margin (deg)
-     - 66.7
-     - 65.1
-     - 60.7
-     - 61.5
+     - 67.6
+     - 66.0
+     - 61.9
+     - 62.7
    * - Loop gain at 50 Hz (dB)
-     - 43.8
      - 43.7
-     - 44.1
+     - 43.6
      - 44.0
+     - 43.9
    * - Reference start-up (us)
      - 12.0
      - 14.6
      - 17.4
      - 15.4
    * - Integrator cm_gain / dm_leak (I0)
-     - 0.936 / 0.009
-     - 0.937 / 0.006
-     - 0.939 / 0.003
-     - 0.942 / 0.006
+     - 1.012 / 0.009
+     - 0.981 / 0.006
+     - 0.983 / 0.003
+     - 1.003 / 0.005
 
 ff_hot_high, where the output common-mode shift once missed, and ss_hot_high,
 where the wake-up error row missed until the sequencer change of section 5.7,
 are corners of the project's configuration, so every row runs at both in CI.
-The second line of wake-up errors comes from the wakeup bench of the crossing
-configuration after that change. The other figures of the table were not run
-again after it, because the change acts only after the precharge.
+Before the compressor change the same run read a DC gain of -0.24 to -0.40 dB
+and an integrator cm_gain of 0.936 to 0.942 at the four crossings.
 
 
 8. Real-number model
@@ -771,6 +862,17 @@ The notes below are failures met while the bench and the model were built.
    which left an impulse in every record and a flat floor at -90 dBc. The
    index now starts at zero, and the model's floor lies below -200 dBc.
 
+8.5 Feedback level of the block deck
+   After the compressor change of note 1.18 the model's cutoff lay 1.4 to
+   3.4% from the transistors' (model bench, five corners), against 0.1 to
+   1.1% before. The feedback weight of the integrator 1 deck fell from 1.006
+   to 0.966 of the input weight. The deck holds its feedback nodes at U,
+   while the core's Y states now rest 3 to 6% above U, and a scratch copy of
+   the deck with the feedback diodes at W=15 (a level about 6% higher) read
+   a feedback weight of 1.033 and a cutoff error of 0.69% at tt. The deck is
+   left at U, because no whole number of fixed units gives the core's level,
+   and the row (5%) is met.
+
 9. Model records
 ----------------
 
@@ -780,18 +882,18 @@ model with each corner's parameters at every trim code and under a 1 s,
 records". The run behind the figures below was made on the schematic blocks
 with the extracted integrators.
 
-The model's cutoff at mid-scale trim lies within 0.11 to 1.07% of the
-transistors at every corner. Over the codes it steps by 10% of the
-mid-scale cutoff a code, as I0 does in the bias runs, from 567 to 1227 Hz at
-tt and from 431 to 932 Hz at ff_hot_high (make model-records after the trim
-change of note 2.7). The transistors were not run at
+The model's cutoff at mid-scale trim lies within 1.36 to 3.39% of the
+transistors at every corner (note 8.5). Over the codes it steps by 10% of
+the mid-scale cutoff a code, as I0 does in the bias runs, from 556 to
+1203 Hz at tt and from 425 to 919 Hz at ff_hot_high (make model-records
+after the compressor change of note 1.18). The transistors were not run at
 the other codes here, and their trim search is its own bench.
 
-The model's 200 Hz spectrum has its harmonics at -206 to -223 dB and no
+The model's 200 Hz spectrum has its harmonics at -202 to -210 dB and no
 output common-mode shift, because its states are linear in the input below
 the class-A limit. The figures check the model's numerics only. The
 circuit's distortion (THD and common-mode shift of the distortion bench) is
-not in the model, nor are noise, mismatch, the readout slope of note 1.16
-(the model's gain at 20 Hz is -0.14 to -0.16 dB against -0.24 to -0.40 dB
-on the transistors), the kick when fast falls (note 4.4) and the range of the
-E- mirror at large state ratios.
+not in the model, nor are noise, mismatch, the kick when fast falls (note
+4.4) and the range of the E- mirror at large state ratios. The model's gain
+at 20 Hz is +0.10 to +0.31 dB against +0.01 to +0.39 dB on the transistors
+(model bench).

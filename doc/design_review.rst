@@ -367,3 +367,77 @@ mismatch seeds at tt.
        not 0.5, so the fixed line rose by 0.58% at tt.
      - L=10.5, within 0.17% of the old fixed current (design notes 2.7).
      - every row of the filter configuration
+
+8. Review of the change to the compressor
+-----------------------------------------
+
+The change to the compressor (a half-unit diode and sense replica, a two-unit
+lift, design notes 1.18) was given, with the specification alone, to a
+reviewer who had no part in it. The reviewer ran operating points of the core
+at slow, tt and fast with the old and new compressor, device sweeps of W=8 L=4
+and W=16 L=8 against a unit at four corners, and the response and cmfb_loop
+benches at slow, the wakeup bench at ss_hot_high and part of the cmrr bench at
+tt. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - K1
+     - high
+     - The states settle 0.9 to 2.2 mV above their precharge levels, and the
+       wake-up error reads 1.08% at ss_hot_high against 1%.
+     - Replica ratios 33/8 and 34/16 (design notes 1.19).
+     - wakeup_error at every corner
+   * - K2
+     - medium
+     - The half unit is made by width. At equal V_GS it carries 0.488 to
+       0.498 of a unit, which raises the input weight by 0.4 to 2.4% and
+       accounts for part of the move in cm_gain and gain.
+     - None. Length scaling reads 0.65 to 0.70 of a unit. The ratio and its
+       share of the move are recorded in design notes 1.18.
+     - integrator_cm_gain, function_typical, function_corners
+   * - K3
+     - medium
+     - The worst CMRR sample under mismatch fell from 44.3 to 41.8 dB at slow.
+     - None. A run by device shows the correction sinks set the common to
+       differential part and the diode adds 4e-6 for 1% (design notes 3.9).
+     - cmrr_mismatch at tt, slow and fast
+   * - K4
+     - medium
+     - The pending row of integrator_cm_gain and the notes that call the row
+       out of reach are stale once the row is met.
+     - Row removed from the pending list, design notes 1.16 and 5.6 and the
+       datasheet tables follow the change.
+     - log_integrator configuration, pending list
+   * - K5
+     - low
+     - The integrator bench still builds its input and feedback nodes from
+       bench subcircuits, which once read another threshold (design notes
+       6.2).
+     - The fixtures are plain kit instances. Both forms give the same figures
+       to five digits (design notes 6.2).
+     - integrator_cm_gain
+   * - K6
+     - low
+     - The sense replica's V_DS sits 59 to 62 mV under the diode's, so U
+       settles about 0.3% high.
+     - None. The error is 0.3% of U and moves every state alike.
+     - cm_shift, function_corners
+   * - K7
+     - low
+     - The change was first reported without every row, and with an old
+       figure of the output common-mode shift at slow.
+     - Every row comes from one sign-off run in the datasheet tables.
+     - every row of the filter configuration
+   * - K8
+     - none
+     - Headroom at full scale at slow, supply current, loop margin and cutoff
+       at slow are unchanged.
+     - None.
+     - supply_current, cmfb_phase_margin, cutoff

@@ -13,28 +13,28 @@ module ilinlog_biquad_model #(
     parameter real I0_MID          = 9.991e-9,
     parameter real TRIM_STEP       = 0.0998,
     parameter real FAST_GAIN       = 1.998,
-    parameter real I_FIXED         = 13.11e-9,
+    parameter real I_FIXED         = 13.13e-9,
     parameter real BIAS_TAU        = 20.0e-6,
 
     // integrators, C n U_T in F V
-    parameter real C_NUT_A         = 1.772e-12,
+    parameter real C_NUT_A         = 1.737e-12,
     parameter real C_NUT_Y         = 1.783e-12,
     parameter real LIFT_NUT_A      = 3.73e-14,
-    parameter real LIFT_NUT_Y      = 5.52e-14,
-    parameter real FEEDBACK        = 1.006,
-    parameter real LEAK            = 0.0083,
+    parameter real LIFT_NUT_Y      = 5.55e-14,
+    parameter real FEEDBACK        = 0.966,
+    parameter real LEAK            = 0.0081,
     parameter real DAMPING         = 1.408,
     parameter real INJECT          = 0.414,
-    parameter real CM_GAIN         = 0.9935,
+    parameter real CM_GAIN         = 1.014,
 
     // common-mode loop
-    parameter real CMFB_50HZ_DB    = 43.87,
+    parameter real CMFB_50HZ_DB    = 43.79,
 
     // wake-up and supply
-    parameter real PRECHARGE_RATIO = 0.987,
+    parameter real PRECHARGE_RATIO = 1.050,
     parameter real IDD_ACTIVE      = 0.808e-6,
     parameter real IDD_FAST        = 0.399e-6,
-    parameter real IDD_PRECHARGE   = 0.830e-6,
+    parameter real IDD_PRECHARGE   = 0.880e-6,
     parameter real IDD_POWERDOWN   = 0.21e-9,
 
     // integration step, ns

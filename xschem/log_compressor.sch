@@ -41,13 +41,18 @@ C {lab_pin.sym} 140 -90 0 1 {name=l13 lab=lup}
 C {lab_pin.sym} 100 -60 0 0 {name=l14 lab=lup}
 C {lab_pin.sym} 140 -30 0 1 {name=l15 lab=inp}
 C {lab_pin.sym} 140 -60 0 1 {name=l16 lab=inp}
-T {unit, body at U (deep n-well)} 90 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MDP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -60 0 0 {name=MLP4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -90 0 1 {name=l300 lab=lup}
+C {lab_pin.sym} 460 -60 0 0 {name=l301 lab=lup}
+C {lab_pin.sym} 500 -30 0 1 {name=l302 lab=inp}
+C {lab_pin.sym} 500 -60 0 1 {name=l303 lab=inp}
+T {two units, body at U (deep n-well)} 90 -20 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 120 0 0 {name=MDP W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 90 0 1 {name=l17 lab=inp}
 C {lab_pin.sym} -220 120 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -180 150 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} -180 120 0 1 {name=l20 lab=vss}
-T {unit translinear diode, carries U} -230 160 0 0 0.16 0.16 {}
+T {half unit, U at the state density} -230 160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 120 120 0 0 {name=MLP3 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 140 90 0 1 {name=l21 lab=inp}
 C {lab_pin.sym} 100 120 0 0 {name=l22 lab=nbias_trim}
@@ -60,12 +65,12 @@ C {lab_pin.sym} 260 -60 0 0 {name=l26 lab=lup}
 C {lab_pin.sym} 300 -30 0 1 {name=l27 lab=replica_inp}
 C {lab_pin.sym} 300 -60 0 1 {name=l28 lab=replica_inp}
 T {unit, deep n-well, holds replica V_DS near U} 250 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 280 120 0 0 {name=MSP W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 280 120 0 0 {name=MSP W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 90 0 1 {name=l29 lab=replica_inp}
 C {lab_pin.sym} 260 120 0 0 {name=l30 lab=inp}
 C {lab_pin.sym} 300 150 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 300 120 0 1 {name=l32 lab=vss}
-T {unit replica of the U diode} 250 160 0 0 0.16 0.16 {}
+T {half-unit replica of the U diode} 250 160 0 0 0.16 0.16 {}
 T {Correction sink inp} -60 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -40 380 0 0 {name=MCP1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 350 0 1 {name=l33 lab=inp}
@@ -101,13 +106,18 @@ C {lab_pin.sym} 1040 -90 0 1 {name=l57 lab=lun}
 C {lab_pin.sym} 1000 -60 0 0 {name=l58 lab=lun}
 C {lab_pin.sym} 1040 -30 0 1 {name=l59 lab=inn}
 C {lab_pin.sym} 1040 -60 0 1 {name=l60 lab=inn}
-T {unit, body at U (deep n-well)} 990 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MDN W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -60 0 0 {name=MLN4 W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1400 -90 0 1 {name=l304 lab=lun}
+C {lab_pin.sym} 1360 -60 0 0 {name=l305 lab=lun}
+C {lab_pin.sym} 1400 -30 0 1 {name=l306 lab=inn}
+C {lab_pin.sym} 1400 -60 0 1 {name=l307 lab=inn}
+T {two units, body at U (deep n-well)} 990 -20 0 0 0.16 0.16 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 120 0 0 {name=MDN W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 90 0 1 {name=l61 lab=inn}
 C {lab_pin.sym} 680 120 0 0 {name=l62 lab=inn}
 C {lab_pin.sym} 720 150 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 720 120 0 1 {name=l64 lab=vss}
-T {unit translinear diode, carries U} 670 160 0 0 0.16 0.16 {}
+T {half unit, U at the state density} 670 160 0 0 0.16 0.16 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 120 0 0 {name=MLN3 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1040 90 0 1 {name=l65 lab=inn}
 C {lab_pin.sym} 1000 120 0 0 {name=l66 lab=nbias_trim}
@@ -120,12 +130,12 @@ C {lab_pin.sym} 1160 -60 0 0 {name=l70 lab=lun}
 C {lab_pin.sym} 1200 -30 0 1 {name=l71 lab=replica_inn}
 C {lab_pin.sym} 1200 -60 0 1 {name=l72 lab=replica_inn}
 T {unit, deep n-well, holds replica V_DS near U} 1150 -20 0 0 0.16 0.16 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 120 0 0 {name=MSN W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 120 0 0 {name=MSN W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 90 0 1 {name=l73 lab=replica_inn}
 C {lab_pin.sym} 1160 120 0 0 {name=l74 lab=inn}
 C {lab_pin.sym} 1200 150 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1200 120 0 1 {name=l76 lab=vss}
-T {unit replica of the U diode} 1150 160 0 0 0.16 0.16 {}
+T {half-unit replica of the U diode} 1150 160 0 0 0.16 0.16 {}
 T {Correction sink inn} 840 300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 380 0 0 {name=MCN1 W=52 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 350 0 1 {name=l77 lab=inn}

@@ -2,10 +2,10 @@
 * integrator_a.spice    integrator 1 alone, wired as in the core
 * ==============================================================================
 
-* Its input and feedback nodes are unit diodes held at U by two fixed units,
-* with a one-unit lift on the input (as the compressor's) and two-unit lifts
-* on the feedback (as an integrator's). The states are read as node voltages,
-* so every gain below is in log terms.
+* Its input and feedback nodes are diodes held at U by two fixed units, a half
+* unit on the input (as the compressor's) and a unit on the feedback, each
+* with a two-unit lift. The states are read as node voltages, so every gain
+* below is in log terms.
 
 .param trim_code=4 fast_on=0
 .param ac_u=1 ac_y=0 sign_n=-1
@@ -18,9 +18,9 @@ xreplica vdda 0 bias_en 0 vpre_a vpre_y inject rail casc
 * Input and feedback nodes
 * ------------------------------------------------------------------------------
 
-* u_p, 2 fixed units, lift of 1 unit(s)
-xd_u_p u_p u_p 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+* u_p, 2 fixed units on a half unit, lift of 2 units
+xd_u_p u_p u_p 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
++      ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xf1_u_p u_p pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xf2_u_p u_p pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
@@ -29,12 +29,14 @@ xls_u_p lu_p pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xl1_u_p lu_p lu_p u_p u_p sky130_fd_pr__nfet_01v8 w=16 l=4
 +      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_u_p lu_p lu_p u_p u_p sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xlk_u_p u_p nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* u_n, 2 fixed units, lift of 1 unit(s)
-xd_u_n u_n u_n 0 0 sky130_fd_pr__nfet_01v8 w=16 l=4
-+      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+* u_n, 2 fixed units on a half unit, lift of 2 units
+xd_u_n u_n u_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4
++      ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
 xf1_u_n u_n pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xf2_u_n u_n pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
@@ -42,6 +44,8 @@ xf2_u_n u_n pbias_fixed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 xls_u_n lu_n pbias_trim vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xl1_u_n lu_n lu_n u_n u_n sky130_fd_pr__nfet_01v8 w=16 l=4
++      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
+xl2_u_n lu_n lu_n u_n u_n sky130_fd_pr__nfet_01v8 w=16 l=4
 +      ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018 nrs=0.018
 xlk_u_n u_n nbias_trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20
 +      ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -131,7 +135,7 @@ set num_threads=1
 op
 let i0 = i(vprobe_trim)
 set i0 = "$&i0"
-let a_lift_mv = (v(a_p) + v(a_n) - v(u_p) - v(u_n))/2*1000
+let a_lift_mv = (v(a_p) + v(a_n) - v(y_p) - v(y_n))/2*1000
 set a_lift_mv = "$&a_lift_mv"
 
 * Differential input: the leak near DC and the time constant at 1 kHz, from
