@@ -416,15 +416,15 @@ was designed, with ideal bias stand-ins around the block.
    to -21.2 dB over the 30 samples at slow, with 8 above -30 dB. The table
    above comes from the draws before the change.
 
-   After the compressor change of note 1.18 the sign-off run of the filter
-   configuration read -43.7 to -21.6 dB, with 11 samples above -30 dB, from
-   draws that moved again with the device list.
+   After the compressor and precharge changes of notes 1.18 and 1.19 the CI
+   run of c167970 reads -43.5 to -21.8 dB, with 13 samples above -30 dB,
+   from draws that moved again with the device list.
 
 3.9 Common-to-differential rejection under mismatch
    After the compressor change of note 1.18 the worst of 30 samples read
    42.5 / 41.8 / 43.6 dB at tt / slow / fast (cmrr bench), against 45.0 /
-   44.3 / 45.1 dB before, each time from sample 7 and from the common to
-   differential part. Runs of the nominal cmrr deck at slow with the width
+   44.3 / 45.1 dB before. The worst is sample 7 at each corner, and it comes
+   from the common to differential part. Runs of the nominal cmrr deck at slow with the width
    of one device at a time raised by 1% (schematic integrators, where a
    device of the cell moves in both integrators at once) gave the conversion
    below, as the differential output over the common input at 50 Hz:
@@ -574,6 +574,8 @@ was designed, with ideal bias stand-ins around the block.
 
    The last figure came before the signal path was resized, which changes
    every draw. The figures of the merged design are in section 7.
+   After the compressor change the worst sample reads 42.6 / 41.8 / 43.6 dB
+   at tt / slow / fast, from the common to differential part (note 3.9).
 
 5.4 gain_spread (stretch, sigma of gain_dm at most 3% of the mean)
    Attempts on the cmrr bench, 30 samples at tt, schematic:
@@ -617,6 +619,9 @@ was designed, with ideal bias stand-ins around the block.
       * - 3
         - shared mirror, W=16 L=4 unit (bench)
         - 0.15 / 0.25 / 0.14 / 0.27% (met)
+      * - 4
+        - compressor at the state density (note 1.18), CI run of c167970
+        - 0.27 / 0.49 / 0.10 / 0.32% (met)
 
 5.6 integrator_cm_gain (own row, 0.95 to 1.05)
    Integrator bench, tt / slow / fast, with scratch copies of the netlist and
@@ -683,6 +688,10 @@ was designed, with ideal bias stand-ins around the block.
       * - 3
         - 15 of 42 (READY at 1.95 ms)
         - 0.87%, and at most 0.77% at every other corner and crossing (met)
+      * - 4
+        - 15 of 42, after the compressor change, precharge replica at 33/8
+          and 34/16 (note 1.19)
+        - 0.95%, and at most 0.91% at every other corner and crossing (met)
 
 6. Layout of the integrator
 ---------------------------

@@ -22,7 +22,7 @@ tied to their sources in deep n-well.
 ## 1. Results
 
 Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
-clean clone of commit 8b9d7c8 (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
+clean clone of commit c167970 (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
 is SIGNOFF PASS. Both
 integrators are simulated from their extracted layout (Magic, capacitance only), and every other
 block from its schematic (xschem leaf cells netlisted with the kit's devices, junction areas and
@@ -37,33 +37,33 @@ the typical characteristics, the wake-up timing, the trim procedure and the mode
 generated from the values of the run that it names, so they and the table below must come from the
 same run.
 
-The mismatch rows differ from earlier runs because the trim change of design notes 2.7 removed
-devices from the bias mirror, which moves every seeded draw. The table below gives each row of the
-specification and the project's own rows. Where the
-specification sets a row at one corner (gain and supply current at tt, power-down current at fast),
-only that corner is run. The open items of the project are listed in `signoff/pending`.
+The mismatch rows differ from earlier runs because the compressor change of design notes 1.18 and
+the precharge change of note 1.19 added devices, which moves the seeded draws. The table below
+gives each row of the specification and the project's own rows. Where the specification sets a row
+at one corner (gain and supply current at tt, power-down current at fast), only that corner is run.
+The open items of the project are listed in `signoff/pending`.
 
 | Figure | Limit | tt | slow | fast | ff_hot_high | ss_hot_high | Bench |
 |---|---|---|---|---|---|---|---|
-| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | -0.27 dB | | | | | function |
+| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | +0.25 dB | | | | | function |
 | Rejection of 6 kHz against 200 Hz | at least 20 dB | 33.0 dB | 36.6 dB | 29.1 dB | 37.7 dB | 37.0 dB | function |
-| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 950 Hz | 775 Hz | 1189 Hz | 720 Hz | 754 Hz | response |
-| CMRR at 50 Hz, nominal | at least 40 dB | 46.8 dB | 46.8 dB | 46.8 dB | 47.1 dB | 46.9 dB | cmrr |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 45.0 dB | 44.3 dB | 45.1 dB | | | cmrr |
-| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.22 % | 0.40 % | 0.13 % | 0.28 % | 0.32 % | distortion |
-| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -59.0 dB | -57.5 dB | -59.1 dB | -58.6 dB | -58.5 dB | distortion |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 950 Hz | 775 Hz | 1188 Hz | 719 Hz | 753 Hz | response |
+| CMRR at 50 Hz, nominal | at least 40 dB | 46.7 dB | 46.8 dB | 46.7 dB | 47.1 dB | 46.8 dB | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.6 dB | 41.8 dB | 43.6 dB | | | cmrr |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.27 % | 0.49 % | 0.10 % | 0.32 % | 0.38 % | distortion |
+| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -58.9 dB | -56.8 dB | -59.2 dB | -58.3 dB | -58.1 dB | distortion |
 | Power-down release to READY | at most 2 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | 1.953 ms | wakeup |
-| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.55 % | 0.66 % | 0.52 % | 0.77 % | 0.87 % | wakeup |
+| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.69 % | 0.83 % | 0.61 % | 0.91 % | 0.95 % | wakeup |
 | Analog supply current after READY | at most 1.0 uA at tt | 0.809 uA | | | | | wakeup |
-| Analog power-down current | at most 20 nA at fast | | | 3.78 nA | | | wakeup |
-| Common-mode loop phase margin | at least 45 deg | 64.3 deg | 63.1 deg | 65.0 deg | 60.7 deg | 61.5 deg | cmfb_loop |
+| Analog power-down current | at most 20 nA at fast | | | 3.92 nA | | | wakeup |
+| Common-mode loop phase margin | at least 45 deg | 65.2 deg | 64.1 deg | 65.9 deg | 61.9 deg | 62.7 deg | cmfb_loop |
 | Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | startup |
-| THD at m = 1 (own row) | at most -30 dB | -46.6 dB | -39.5 dB | -53.9 dB | -44.2 dB | -46.0 dB | noise |
-| Dynamic range, .noise estimate (stretch) | at least 55 dB | 49.2 dB | 50.2 dB | 47.9 dB | 50.3 dB | 49.6 dB | noise |
-| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 4.30 % | 0.26 % | 2.83 % | 5.40 % | 0.26 % | trim |
-| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 3.91 % | 4.29 % | 3.46 % | | | cmrr |
-| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -21.2 dB | | | | full_scale |
-| Model cutoff against the transistors (model and schematic) | at most 5% | 0.63 % | 0.87 % | 0.09 % | 0.33 % | 1.08 % | model |
+| THD at m = 1 (own row) | at most -30 dB | -45.9 dB | -38.4 dB | -53.8 dB | -43.7 dB | -45.2 dB | noise |
+| Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.8 dB | 49.6 dB | 47.6 dB | 50.0 dB | 49.2 dB | noise |
+| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 4.25 % | 0.31 % | 2.88 % | 5.43 % | 0.31 % | trim |
+| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 3.81 % | 4.23 % | 3.23 % | | | cmrr |
+| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -21.8 dB | | | | full_scale |
+| Model cutoff against the transistors (model and schematic) | at most 5% | 2.57 % | 3.39 % | 1.36 % | 1.70 % | 3.30 % | model |
 | Failures of the sequencer's Icarus bench (RTL) | 0 | 0 | | | | | sequencer |
 | Worst setup and hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 24412 ns, 0.125 ns | | | | | flow |
 | Routing, DRC and antenna violations (routed) | 0 | 0 | | | | | flow |
