@@ -882,6 +882,15 @@ The notes below are failures met while the bench and the model were built.
    left at U, because no whole number of fixed units gives the core's level,
    and the row (5%) is met.
 
+8.6 State-level check after the compressor change
+   The first sign-off run after the compressor change of note 1.18 gave no
+   model_cutoff at any corner, because the integrator 1 deck read A at
+   -0.4 mV over its input node, outside the 15 to 40 mV that the model bench
+   requires of a circuit at rest, and the damping fault then failed as a
+   fault that catches nothing. The half-unit input diode now sits at the
+   state density, so the check compares A with the deck's feedback nodes,
+   which are unit diodes at U (27.6 mV at tt).
+
 9. Model records
 ----------------
 
