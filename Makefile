@@ -16,15 +16,35 @@ all: netlist rtl layout
 # Leaf cells, netlisted from their schematics
 # ------------------------------------------------------------------------------
 
-netlist: $(CELLS:%=$(NETLIST)/%.spice)
+# Integrator variants, unit counts from one file
+VARIANTS := $(CURDIR)/xschem/log_integrator_variants.tcl
+LADDER   := ladder_integrator1 ladder_integrator2 ladder_integrator3 ladder_integrator4
 
-# xschem needs its user folder even under an empty HOME
+netlist: $(CELLS:%=$(NETLIST)/%.spice) $(LADDER:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/log_integrator.spice: $(VARIANTS)
+$(NETLIST)/log_integrator.spice: VARIANT_TCL = source $(VARIANTS); integrator_variant log_integrator
+
+# xschem needs its user folder even under an empty HOME. It writes a count
+# that was never set as a question mark.
 $(NETLIST)/%.spice: xschem/%.sch
 	@mkdir -p $(NETLIST) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; $(VARIANT_TCL)' \
 	    -o $(NETLIST) -N $*.spice $< >$(NETLIST)/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -q '=?' $@ || { echo "netlist of $* has an unset count"; exit 1; }
+
+# xschem names the subcircuit after the schematic's file, so each ladder
+# variant netlists a link to the integrator under its own name
+$(LADDER:%=$(NETLIST)/%.spice): $(NETLIST)/%.spice: xschem/log_integrator.sch $(VARIANTS)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	ln -sf $(CURDIR)/xschem/log_integrator.sch $(NETLIST)/$*.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory; source $(VARIANTS); integrator_variant $*' \
+	    -o $(NETLIST) -N $*.spice $(NETLIST)/$*.sch >$(NETLIST)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; exit 1; }
+	@! grep -q '=?' $@ || { echo "netlist of $* has an unset count"; exit 1; }
 
 clean:
 	rm -rf build
