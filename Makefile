@@ -73,13 +73,23 @@ flow:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT  := build/layout
 
-layout: $(LAYOUT)/log_integrator.gds
+layout: $(LAYOUT)/log_integrator.gds $(LADDER:%=$(LAYOUT)/%.gds)
+
+$(LAYOUT)/log_integrator.gds: $(VARIANTS)
 
 $(LAYOUT)/%.gds: layout/%.tcl
 	@mkdir -p $(LAYOUT)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(LAYOUT)/$*.log 2>&1 \
 	    || { tail -20 $(LAYOUT)/$*.log; exit 1; }
+	@grep -q '^$*: ' $(LAYOUT)/$*.log && [ -s $@ ] || { tail -20 $(LAYOUT)/$*.log; exit 1; }
+
+# The ladder variants come from the integrator's script with their own counts
+$(LADDER:%=$(LAYOUT)/%.gds): $(LAYOUT)/%.gds: layout/log_integrator.tcl $(VARIANTS)
+	@mkdir -p $(LAYOUT)
+	@rm -f $@
+	INTEGRATOR_VARIANT=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null \
+	    >$(LAYOUT)/$*.log 2>&1 || { tail -20 $(LAYOUT)/$*.log; exit 1; }
 	@grep -q '^$*: ' $(LAYOUT)/$*.log && [ -s $@ ] || { tail -20 $(LAYOUT)/$*.log; exit 1; }
 
 # Pictures for the documents, not needed by CI

@@ -3,6 +3,20 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
+# Variant
+# ------------------------------------------------------------------------------
+
+# The unit counts come from the schematic's variant file. INTEGRATOR_VARIANT
+# names a ladder variant, and without it the biquad's cell is drawn.
+source xschem/log_integrator_variants.tcl
+if {[info exists env(INTEGRATOR_VARIANT)]} {
+    integrator_variant $env(INTEGRATOR_VARIANT)
+} else {
+    integrator_variant log_integrator
+}
+set cell_name $integrator_name
+
+# ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
 
@@ -19,11 +33,15 @@ set devices {
     Minp   nfet_01v8       16         4          rail    lip         xp      xp
     Mfbp   nfet_01v8       16         4          rail    lfp         xp      xp
     Mfb2p  nfet_01v8       16         4          rail    lf2p        xp      xp
+    Mfb3p  nfet_01v8       16         4          rail    lf3p        xp      xp
     Minjp  nfet_01v8       16         4          rail    inject      xp      xp
+    Minj2p nfet_01v8       16         4          rail    inject      xp      xp
     Mxp    nfet_01v8       16         4          exp     lxn         xp      xp
     Mselfp nfet_01v8       16         4          exp     lxp         xp      xp
     Mlp    nfet_01v8       16         4          lxp     lxp         xp      xp
     Ml2p   nfet_01v8       16         4          lxp     lxp         xp      xp
+    Ml3p   nfet_01v8       16         4          lxp     lxp         xp      xp
+    Ml4p   nfet_01v8       16         4          lxp     lxp         xp      xp
     Dxp1   nfet_01v8       16         4          xp      xp          xp      xp
     Dxp2   nfet_01v8       16         4          xp      xp          xp      xp
     Mxcp   nfet_01v8       16         4          dxp     casc        exp     exp
@@ -31,11 +49,15 @@ set devices {
     Minn   nfet_01v8       16         4          rail    lin         xn      xn
     Mfbn   nfet_01v8       16         4          rail    lfn         xn      xn
     Mfb2n  nfet_01v8       16         4          rail    lf2n        xn      xn
+    Mfb3n  nfet_01v8       16         4          rail    lf3n        xn      xn
     Minjn  nfet_01v8       16         4          rail    inject      xn      xn
+    Minj2n nfet_01v8       16         4          rail    inject      xn      xn
     Mxn    nfet_01v8       16         4          exn     lxp         xn      xn
     Mselfn nfet_01v8       16         4          exn     lxn         xn      xn
     Mln    nfet_01v8       16         4          lxn     lxn         xn      xn
     Ml2n   nfet_01v8       16         4          lxn     lxn         xn      xn
+    Ml3n   nfet_01v8       16         4          lxn     lxn         xn      xn
+    Ml4n   nfet_01v8       16         4          lxn     lxn         xn      xn
     Dxn1   nfet_01v8       16         4          xn      xn          xn      xn
     Dxn2   nfet_01v8       16         4          xn      xn          xn      xn
     Mxcn   nfet_01v8       16         4          dxn     casc        exn     exn
@@ -68,7 +90,9 @@ set devices {
     Dpc1   pfet_01v8_lvt   2          20         vdda    vdda        vdda    vdda
     Dpc2   pfet_01v8_lvt   2          20         vdda    vdda        vdda    vdda
     Mlsp   pfet_01v8       1          20         lxp     pbias_trim  vdda    vdda
+    Mls2p  pfet_01v8       1          20         lxp     pbias_trim  vdda    vdda
     Mlsn   pfet_01v8       1          20         lxn     pbias_trim  vdda    vdda
+    Mls2n  pfet_01v8       1          20         lxn     pbias_trim  vdda    vdda
     Mhs    pfet_01v8       1          20         half    pbias_half  vdda    vdda
     Dps1   pfet_01v8       1          20         vdda    vdda        vdda    vdda
     Dps2   pfet_01v8       1          20         vdda    vdda        vdda    vdda
@@ -79,12 +103,20 @@ set devices {
     Mnm2p  nfet_01v8       mirror_w   mirror_l   no2xp   nxp         vss     vss
     Mnm3p  nfet_01v8       mirror_w   mirror_l   no3xp   nxp         vss     vss
     Mnm4p  nfet_01v8       mirror_w   mirror_l   no4xp   nxp         vss     vss
+    Mnm5p  nfet_01v8       mirror_w   mirror_l   no5xp   nxp         vss     vss
+    Mnm6p  nfet_01v8       mirror_w   mirror_l   no6xp   nxp         vss     vss
+    Mnm7p  nfet_01v8       mirror_w   mirror_l   no7xp   nxp         vss     vss
+    Mnm8p  nfet_01v8       mirror_w   mirror_l   no8xp   nxp         vss     vss
     Mnd1n  nfet_01v8       mirror_w   mirror_l   ndxn    nxn         vss     vss
     Mnd2n  nfet_01v8       mirror_w   mirror_l   ndxn    nxn         vss     vss
     Mnm1n  nfet_01v8       mirror_w   mirror_l   no1xn   nxn         vss     vss
     Mnm2n  nfet_01v8       mirror_w   mirror_l   no2xn   nxn         vss     vss
     Mnm3n  nfet_01v8       mirror_w   mirror_l   no3xn   nxn         vss     vss
     Mnm4n  nfet_01v8       mirror_w   mirror_l   no4xn   nxn         vss     vss
+    Mnm5n  nfet_01v8       mirror_w   mirror_l   no5xn   nxn         vss     vss
+    Mnm6n  nfet_01v8       mirror_w   mirror_l   no6xn   nxn         vss     vss
+    Mnm7n  nfet_01v8       mirror_w   mirror_l   no7xn   nxn         vss     vss
+    Mnm8n  nfet_01v8       mirror_w   mirror_l   no8xn   nxn         vss     vss
     Dnm1   nfet_01v8       mirror_w   mirror_l   vss     vss         vss     vss
     Dnm2   nfet_01v8       mirror_w   mirror_l   vss     vss         vss     vss
     Mndc1p nfet_01v8       cascode_w  cascode_l  nxp     nbias_trim  ndxp    vss
@@ -93,12 +125,20 @@ set devices {
     Mnc2p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no2xp   vss
     Mnc3p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no3xp   vss
     Mnc4p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no4xp   vss
+    Mnc5p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no5xp   vss
+    Mnc6p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no6xp   vss
+    Mnc7p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no7xp   vss
+    Mnc8p  nfet_01v8       cascode_w  cascode_l  xp      nbias_trim  no8xp   vss
     Mndc1n nfet_01v8       cascode_w  cascode_l  nxn     nbias_trim  ndxn    vss
     Mndc2n nfet_01v8       cascode_w  cascode_l  nxn     nbias_trim  ndxn    vss
     Mnc1n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no1xn   vss
     Mnc2n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no2xn   vss
     Mnc3n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no3xn   vss
     Mnc4n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no4xn   vss
+    Mnc5n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no5xn   vss
+    Mnc6n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no6xn   vss
+    Mnc7n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no7xn   vss
+    Mnc8n  nfet_01v8       cascode_w  cascode_l  xn      nbias_trim  no8xn   vss
     Dnc1   nfet_01v8       cascode_w  cascode_l  vss     vss         vss     vss
     Dnc2   nfet_01v8       cascode_w  cascode_l  vss     vss         vss     vss
     Mh1    nfet_01v8       1          20         half    half        vss     vss
@@ -110,59 +150,157 @@ set devices {
     Mdp    nfet_01v8       1          20         xp      damp        vss     vss
     Mdn    nfet_01v8       1          20         xn      damp        vss     vss
     Mlkp   nfet_01v8       1          20         xp      nbias_trim  vss     vss
+    Mlk2p  nfet_01v8       1          20         xp      nbias_trim  vss     vss
     Mlkn   nfet_01v8       1          20         xn      nbias_trim  vss     vss
+    Mlk2n  nfet_01v8       1          20         xn      nbias_trim  vss     vss
     Mbk    nfet_01v8       1          20         pcas    nbias_trim  vss     vss
     Dnd1   nfet_01v8       1          20         vss     vss         vss     vss
     Mprep  nfet_01v8       0.5        4          xp      pre         vpre    vss
     Mpren  nfet_01v8       0.5        4          xn      pre         vpre    vss
 }
 
+# Units of some variants only, with the count each needs and its least value
+set optional {}
+foreach side {p n} {
+    dict set optional Minj$side  {inject_units 1}
+    dict set optional Minj2$side {inject_units 2}
+    dict set optional Mfb3$side  {eplus_units 4}
+    foreach name {Ml3 Ml4 Mls2 Mlk2} {
+        dict set optional $name$side {lift_units 4}
+    }
+    for {set k 4} {$k <= 8} {incr k} {
+        dict set optional Mnm$k$side [list mirror_outputs $k]
+        dict set optional Mnc$k$side [list mirror_outputs $k]
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
+
+# The listed devices that the variant has
+proc present {names} {
+    global optional
+    set kept {}
+    foreach name $names {
+        if {[dict exists $optional $name]} {
+            lassign [dict get $optional $name] count least
+            if {[set ::$count] < $least} { continue }
+        }
+        lappend kept $name
+    }
+    return $kept
+}
+
+# The xn names of an xp list, in mirror order
+proc other_side {names} {
+    lmap name [lreverse $names] { regsub {p([0-9]*)$} $name {n\1} }
+}
+
+# The cross unit takes the place that mirrors its self unit, so that it
+# lands over the other side's self unit and lift diodes
+proc state_well {} {
+    global lift_units
+    set lifts [expr {$lift_units == 4 ? {Ml3p Mlp Mselfp Ml2p Ml4p} : {Mlp Mselfp Ml2p}}]
+    set others [present {Minp Mfbp Mfb2p Mfb3p Minjp Minj2p}]
+    set length [expr {[llength $lifts] + [llength $others] + 3}]
+    set cross [expr {$length - 2 - [lsearch $lifts Mselfp]}]
+    set well [list Dxp1 {*}$lifts]
+    foreach name [concat $others Dxp2] {
+        if {[llength $well] == $cross} { lappend well Mxp }
+        lappend well $name
+    }
+    return $well
+}
+
+# Inputs at a quarter from each end of a side, outputs around them
+proc mirror_units {output input first last} {
+    global mirror_outputs
+    set slots [expr {$mirror_outputs + 2}]
+    set at [expr {$slots / 4}]
+    set side {}
+    set k 0
+    set j 0
+    for {set i 0} {$i < $slots} {incr i} {
+        if {$i == $at || $i == $slots - 1 - $at} {
+            lappend side $input[incr j]p
+        } else {
+            lappend side $output[incr k]p
+        }
+    }
+    return [list $first {*}$side {*}[other_side $side] $last]
+}
+
+set well_p [state_well]
+set well_n [other_side $well_p]
+set mirror [mirror_units Mnm Mnd Dnm1 Dnm2]
+set mirror_cascodes [mirror_units Mnc Mndc Dnc1 Dnc2]
+set sources [present {Dps1 Mls2p Mlsp Mhs Mlsn Mls2n Dps2}]
+set sinks [present {Dnh1 Mdhp Mh1 Mh2 Mdhn Dnh2 Mdp Mlk2p Mlkp Mbk Mlkn Mlk2n Mdn Dnd1}]
 
 # Rows run from the capacitor array downwards. A segment is a body net and
 # its devices from left to right. A body net other than vss or vdda gets its
 # own isolated p-well in deep n-well.
 #
 # The xp and xn wells lie one above the other, the second row the mirror
-# image of the first. Each cross unit sits over the middle of the two lift
+# image of the first. Each cross unit sits over the middle of the lift
 # diodes of the other side that drive it (Mxp over Mselfn, between Ml2n and
-# Mln), and each self unit between its own two lift diodes. The first row is
-# wired upwards and the second downwards, so the two wells face each other
-# across the well spacing alone. In the mirrors each side's outputs share the
-# centroid of its inputs. Every matched group ends in dummies, and the half
-# line and the damping sinks share the dummy between them.
-set rows {
-    { {xp {Dxp1 Mlp Mselfp Ml2p Minp Mfbp Mfb2p Mxp Minjp Dxp2}} {exp {Mxcp}} {txp {Mdep}}
-      {vss {Dnm1 Mnm1p Mnd1p Mnm2p Mnm3p Mnd2p Mnm4p Mnm4n Mnd2n Mnm3n Mnm2n Mnd1n Mnm1n Dnm2}}
-      {vss {Dnc1 Mnc1p Mndc1p Mnc2p Mnc3p Mndc2p Mnc4p Mnc4n Mndc2n Mnc3n Mnc2n Mndc1n Mnc1n Dnc2}} }
-    { {xn {Dxn2 Minjn Mxn Mfb2n Mfbn Minn Ml2n Mselfn Mln Dxn1}} {exn {Mxcn}} {txn {Mden}}
-      {vss {Mprep Mpren}} {vdda {Dps1 Mlsp Mhs Mlsn Dps2}} }
-    { {vdda {Dpl1 Mpd1p Mpm1p Mpm2p Mpd2p Mpd2n Mpm2n Mpm1n Mpd1n Dpl2}} {vdda {Dpb1 Mb1a Mb2a Dpb2}} }
-    { {vdda {Dpc1 Mpdc1p Mpc1p Mpc2p Mpdc2p Mb1b Mb2b Mpdc2n Mpc2n Mpc1n Mpdc1n Dpc2}} }
-    { {vss {Dnh1 Mdhp Mh1 Mh2 Mdhn Dnh2 Mdp Mlkp Mbk Mlkn Mdn Dnd1}} }
-}
+# Mln), and each self unit in the middle of its own lift diodes. The first
+# row is wired upwards and the second downwards, so the two wells face each
+# other across the well spacing alone. In the mirrors each side's outputs
+# share the centroid of its inputs. Every matched group ends in dummies, and
+# the half line and the damping sinks share the dummy between them.
+set rows [list \
+    [list [list xp $well_p] {exp {Mxcp}} {txp {Mdep}} [list vss $mirror] [list vss $mirror_cascodes]] \
+    [list [list xn $well_n] {exn {Mxcn}} {txn {Mden}} {vss {Mprep Mpren}} [list vdda $sources]] \
+    { {vdda {Dpl1 Mpd1p Mpm1p Mpm2p Mpd2p Mpd2n Mpm2n Mpm1n Mpd1n Dpl2}} {vdda {Dpb1 Mb1a Mb2a Dpb2}} } \
+    { {vdda {Dpc1 Mpdc1p Mpc1p Mpc2p Mpdc2p Mb1b Mb2b Mpdc2n Mpc2n Mpc1n Mpdc1n Dpc2}} } \
+    [list [list vss $sinks]]]
 set row_kinds {up down split split split}
 
-# Ports, in the order of the schematic
+# Ports, in the order of the schematic. A ladder variant without injection
+# keeps its inject pin, which then reaches no device.
 set ports {vdda vss lip lin lfp lfn xp xn lxp lxn damp inject pre vpre rail casc
            pbias_trim nbias_trim lf2p lf2n pbias_half}
+if {$eplus_units == 4} { lappend ports lf3p lf3n }
 
-# Capacitor array: a checkerboard core (xp where row + column is even) in a
-# ring of dummy units. The listed cells are made dummies or moved to the other
-# array, so that each state node has its count of units and both arrays keep
-# one centroid, which the script checks. With 23 units a side no pattern can
-# map onto itself under a half turn, so a 7 x 7 core gives up its centre and
-# two corners to dummies and trades three cells to balance the centroids.
+# Capacitor array: a core of xp (A) and xn (B) units in a ring of dummy
+# units. Each core gives both arrays one centroid, which the script checks.
+# With 23 units a side no pattern can map onto itself under a half turn, so
+# the 7 x 7 checkerboard gives up its centre and two corners to dummies (D)
+# and trades three cells to balance the centroids. The ladder's cores pair
+# rows of ABBA groups, whose centroids meet without dummies.
 set cap_w       30
 set cap_l       29.2
-set cap_rows    7
-set cap_cols    7
-set cap_units   23
-set cap_dummies {{3 3} {0 0} {6 6}}
-set cap_to_xp   {{2 3} {4 5}}
-set cap_to_xn   {{3 5}}
+set cap_cores {
+    23 {
+        DBABABA
+        BABABAB
+        ABAAABA
+        BABDBBB
+        ABABAAA
+        BABABAB
+        ABABABD
+    }
+    12 {
+        ABBAABBA
+        BAABBAAB
+        ABBAABBA
+    }
+    28 {
+        ABBAABBA
+        BAABBAAB
+        ABBAABBA
+        BAABBAAB
+        ABBAABBA
+        BAABBAAB
+        ABBAABBA
+    }
+}
+if {![dict exists $cap_cores $cap_units]} { error "no capacitor core for $cap_units units" }
+set cap_core  [dict get $cap_cores $cap_units]
+set cap_rows  [llength $cap_core]
+set cap_cols  [string length [lindex $cap_core 0]]
 
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
@@ -253,10 +391,11 @@ drc off
 snap internal
 file mkdir build/layout
 cd build/layout
-cellname rename (UNNAMED) log_integrator
-load log_integrator
+cellname rename (UNNAMED) $cell_name
+load $cell_name
 
 foreach {name model w l drain gate source body} $devices {
+    if {$name ni [present $name]} { continue }
     if {[dict exists $mirror_sizes $w]} { set w [dict get $mirror_sizes $w] }
     if {[dict exists $mirror_sizes $l]} { set l [dict get $mirror_sizes $l] }
     dict set device $name [dict create model $model w $w l $l \
@@ -399,7 +538,7 @@ foreach row $rows kind $row_kinds {
 
         if {$isolated} {
             set pocket [list [expr {$x_first - $pocket_edge}] [expr {-$half - $pocket_edge}] \
-                [expr {$x_last + $pocket_edge}] [expr {$half + $pocket_edge}]]
+                [expr {$x_last + $pocket_edge}] [expr {$half + $pocket_edge}] $body]
             lappend pockets $pocket
             if {$kind eq "down"} {
                 lappend downs [list vdda [expr {[lindex $pocket 0] + $ntap_at}] \
@@ -438,7 +577,10 @@ foreach net $nets {
     if {$net in $ports} { lappend port_nets $net }
 }
 foreach net $ports {
-    if {$net ni $nets} { error "port $net has no device" }
+    if {$net in $nets} { continue }
+    if {$net ne "inject" || $inject_units > 0} { error "port $net has no device" }
+    lappend nets $net
+    lappend port_nets $net
 }
 set trunk_left [expr {-2.0 - [llength $port_nets] * $trunk_pitch}]
 set index 0
@@ -533,11 +675,17 @@ foreach data $row_data {
         rect nwell $x1 [expr {$centre + $y1}] $x2 [expr {$centre + $y2}]
     }
     foreach pocket [dict get $data pockets] {
-        lassign $pocket x1 y1 x2 y2
+        lassign $pocket x1 y1 x2 y2 body
         set y1 [expr {$centre + $y1}]
         set y2 [expr {$centre + $y2}]
         rect pwell [expr {$x1 + $nwell_in}] [expr {$y1 + $nwell_in}] \
                    [expr {$x2 - $nwell_in}] [expr {$y2 - $nwell_in}]
+
+        # p-well to deep n-well junction, which the extraction carries only in part
+        set well_w [expr {$x2 - $x1 - 2 * $nwell_in}]
+        set well_h [expr {$y2 - $y1 - 2 * $nwell_in}]
+        puts [format "pocket %s: p-well %.2f x %.2f um, area %.1f um2, perimeter %.1f um" \
+            $body $well_w $well_h [expr {$well_w * $well_h}] [expr {2 * ($well_w + $well_h)}]]
         frame nwell [expr {$x1 - $nwell_out}] [expr {$y1 - $nwell_out}] \
                     [expr {$x2 + $nwell_out}] [expr {$y2 + $nwell_out}] \
                     [expr {$nwell_out + $nwell_in}]
@@ -636,15 +784,13 @@ foreach net $port_nets {
 # Units of xp (A) and xn (B) connect upwards and downwards, each to a metal4
 # track in the gap beside its row.
 proc unit_of {r c} {
-    global cap_dummies cap_to_xp cap_to_xn
-    if {[list $r $c] in $cap_dummies} { return D }
-    if {[list $r $c] in $cap_to_xp} { return A }
-    if {[list $r $c] in $cap_to_xn} { return B }
-    return [expr {($r + $c) % 2 == 0 ? "A" : "B"}]
+    global cap_core
+    return [string index [lindex $cap_core $r] $c]
 }
 
 set sums {A {0 0 0} B {0 0 0}}
 for {set r 0} {$r < $cap_rows} {incr r} {
+    if {[string length [lindex $cap_core $r]] != $cap_cols} { error "capacitor core row $r is short" }
     for {set c 0} {$c < $cap_cols} {incr c} {
         set side [unit_of $r $c]
         if {$side eq "D"} { continue }
@@ -757,8 +903,8 @@ foreach net $ports {
 }
 
 select top cell
-puts "log_integrator: [llength $nets] nets, bounding box [box size], box [box values]"
-save log_integrator
+puts "$cell_name: [llength $nets] nets, bounding box [box size], box [box values]"
+save $cell_name
 writeall force
-gds write log_integrator.gds
+gds write $cell_name.gds
 quit -noprompt
