@@ -1059,6 +1059,259 @@ was designed, with ideal bias stand-ins around the block.
    blocks. The cell is 303.6 x 461.5 um (140100 um²), and the state wiring
    is 0.84 and 0.87 pF on xp and xn (signoff extract).
 
+6.12 Integrator family of the ladder
+   The four integrators of the fourth-order ladder are variants of the
+   integrator cell. One schematic and one layout script draw all five
+   cells, and the unit counts of every variant are set once in the
+   schematic's variant file, which both read. The counts are given in the
+   table below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Capacitor units a side
+        - Lift units
+        - E+ units a side
+        - Injection units
+        - E- mirror outputs (kappa)
+      * - log_integrator
+        - 23
+        - 2
+        - 3
+        - 1
+        - 4 (1)
+      * - ladder_integrator1
+        - 12
+        - 4
+        - 4
+        - 0
+        - 3 (0.5)
+      * - ladder_integrator2
+        - 28
+        - 4
+        - 4
+        - 1
+        - 7 (2.5)
+      * - ladder_integrator3
+        - 28
+        - 4
+        - 4
+        - 2
+        - 8 (3)
+      * - ladder_integrator4
+        - 12
+        - 4
+        - 4
+        - 1
+        - 3 (0.5)
+
+   A variant drops the units it lacks at netlist time, and the added units
+   are appended to the schematic, so the biquad's netlist keeps its device
+   order and is byte-identical to the one built before the family (cmp of
+   the two netlists). Every added unit is a kit device of its own, and
+   every added mirror output has its own cascode. A four-unit lift has two
+   sources and two sinks, so each diode still carries I0/2. The ladder
+   variants add the pins lf3p and lf3n after pbias_half, and the inject pin
+   of integrator 1 reaches no device.
+
+   The layout script builds its rows from the counts. The cross unit of each
+   state well sits over the centre of the other side's lift diodes, and each
+   self unit has its four lift diodes around it. The E- mirror puts the two
+   inputs of a side a quarter from its ends, so that the outputs share their
+   centroid, and every matched row ends in dummies. The capacitor cores of
+   12 and 28 units a side alternate rows of ABBAABBA and BAABBAAB, which put
+   both arrays on one centroid with no dummy inside the core. The biquad's
+   GDS has the same shapes as before (KLayout layout comparison), passes
+   DRC and LVS, and its planted fault is still caught (signoff run of the
+   integrator configuration, drc, lvs and faults only).
+
+   The ladder cells pass Magic's and KLayout's DRC and the LVS match (signoff
+   run of the ladder integrator configuration, drc and lvs only). Their
+   sizes with their dummy rings and their state wiring (signoff extract) are
+   given below. Together they take 0.575 mm², under the budget of 0.6 mm²
+   (Design review of the architecture plan, section 2, finding L5).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Size (um)
+        - Area (um²)
+        - Wiring on xp / xn (pF)
+      * - ladder_integrator1
+        - 343.3 x 326.7
+        - 112166
+        - 0.65 / 0.67
+      * - ladder_integrator2
+        - 358.4 x 469.5
+        - 168250
+        - 1.04 / 1.05
+      * - ladder_integrator3
+        - 384.5 x 471.5
+        - 181296
+        - 1.08 / 1.09
+      * - ladder_integrator4
+        - 343.3 x 328.7
+        - 112853
+        - 0.68 / 0.69
+
+6.13 Pocket junctions of the ladder cells
+   The state wells grow with the E+, injection and lift units, so the
+   junction of each state pocket to its deep n-well (note 6.7) differs by
+   variant. The layout script prints each pocket's p-well, and the junction
+   follows from the kit's pw2dn model at tt. Magic extracts 0.12 fF/um² of
+   the area, and the rest is missing from the extracted netlist. The figures
+   of one state node are given below, and those of the exp and txp pockets
+   are the biquad's.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cell
+        - Area (um²)
+        - Perimeter (um)
+        - Junction at 0 V / 1.4 V reverse (fF)
+        - Extracted / missing (fF)
+      * - log_integrator
+        - 1224.0
+        - 167.5
+        - 528 / 354
+        - 147 / 207
+      * - ladder_integrator1
+        - 1466.6
+        - 193.2
+        - 631 / 422
+        - 176 / 246
+      * - ladder_integrator2
+        - 1587.8
+        - 206.1
+        - 682 / 456
+        - 191 / 266
+      * - ladder_integrator3
+        - 1709.1
+        - 219.0
+        - 733 / 490
+        - 205 / 285
+      * - ladder_integrator4
+        - 1587.8
+        - 206.1
+        - 682 / 456
+        - 191 / 266
+
+   The core carries the missing part on each state node as a linear
+   capacitor to vdda, as for the biquad.
+
+6.14 Lift poles of the ladder
+   Each lift of the ladder drives its own self unit, the other side's cross
+   unit and the E+ units of the integrators that read it, which are four
+   gates on x1 and x4 and six on x2 and x3. A scratch copy of the ladder
+   integrator testbench loaded each lift with kit E+ units for the gates of
+   the other cells and read the differential transfer from the state to its
+   lift (extracted cells, without the core's wire loads). The four-unit
+   lifts at twice the line put the poles at the frequencies below, against
+   the estimates of 33 kHz for four gates and 26 kHz for six.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lift
+        - Gates
+        - tt (kHz)
+        - slow (kHz)
+        - fast (kHz)
+      * - x1
+        - 4
+        - 40.2
+        - 36.3
+        - 46.2
+      * - x2
+        - 6
+        - 29.1
+        - 26.3
+        - 33.3
+      * - x3
+        - 6
+        - 29.7
+        - 26.8
+        - 34.3
+      * - x4
+        - 4
+        - 39.1
+        - 35.4
+        - 44.7
+
+   Against the biquad's cutoffs at the same corners (946, 772 and 1182 Hz)
+   the lowest pole lies at 28 to 34 times the cutoff.
+
+6.15 Rows of the ladder integrators
+   The ladder integrator testbench wires each integrator as in the ladder,
+   on kit-device fixtures of the states that drive it, at the ladder's line
+   of two thirds of I0, with the states at the design's rest levels. The
+   wiring implies a common-mode DC gain of the input weight over the damping
+   plus kappa (2 / 1.5, 1 / 2.5, 1 / 3 and 1 / 1.5) and a differential one of
+   the input weight over the damping for integrators 1 and 4 (2 and 1). The
+   figures of the extracted cells are given below as ratios to those values.
+   The fast and ff_hot_high corners give the same DC figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - ss_hot_high
+      * - Common-mode gain ratio, integrators 1 / 2 / 3 / 4
+        - 0.972 / 1.012 / 1.004 / 1.000
+        - 0.978 / 1.020 / 1.013 / 1.001
+        - 0.961 / 0.995 / 0.987 / 0.992
+        - 0.976 / 1.000 / 0.992 / 0.991
+      * - Differential gain ratio, integrators 1 / 4
+        - 0.970 / 1.004
+        - 0.971 / 1.001
+        - 0.965 / 1.003
+        - 0.974 / 0.995
+      * - Differential leak over the input weight, integrators 2 / 3
+        - 0.0006 / 0.0034
+        - 0.0073 / 0.0093
+        - -0.0050 / -0.0017
+        - 0.0015 / 0.0049
+      * - Rest level of x1 / x2 / x3 / x4 (U)
+        - 2.37 / 1.58 / 1.16 / 1.06
+        - 2.37 / 1.56 / 1.11 / 1.01
+        - 2.37 / 1.62 / 1.23 / 1.15
+        - 2.38 / 1.62 / 1.23 / 1.14
+
+   The common-mode rows of the ladder integrator configuration hold each
+   ratio to 0.95 to 1.05, as the biquad's integrator row does. Integrator 1
+   reads 2 to 4% low in both modes because its input diode runs at U and
+   its state at 2.4 U, where the kit's weak-inversion slope differs (note
+   5.6). The rest levels follow the design's 2.38, 1.58, 1.14 and 1.04 U
+   within 3% at tt and slow. At the hot corners the testbench's injection
+   line sits higher, which lifts x3 and x4 by up to 11%.
+
+6.16 Undriven labels of dropped units
+   The first netlists of the family made xschem exit with status 10 and
+   report undriven nodes (no5xp to no8xp, lf3p and lf3n in the biquad's
+   variant), because the labels of a dropped unit stayed in the netlist with
+   no device on their net (make netlist, schematic). Each label of an
+   optional unit now carries the spice_ignore of its device.
+
+6.17 Second lift source reversed
+   The first netlist of ladder_integrator3 had the added lift sources Mls2p
+   and Mls2n with their drain on vdda and their source on the lift, because
+   the labels of the added PMOS units were placed as for an NMOS, with the
+   drain at the top of the symbol. The netlist was read before any
+   simulation, and the labels of the PMOS units were swapped.
+
+6.18 Cell renamed to a device cell
+   The first layout run of the family wrote no GDS. The script kept the
+   variant's cell name in a variable that the row loop reuses for the
+   generated device cells, so Magic was asked to rename the top cell to a
+   device cell that already existed (layout log). The name now has its own
+   variable.
+
 7. Crossings of the ranges
 --------------------------
 
