@@ -1355,3 +1355,287 @@ not in the model, nor are noise, mismatch, the kick when fast falls (note
 4.4) and the range of the E- mirror at large state ratios. The model's gain
 at 20 Hz is +0.16 to +0.18 dB against +0.01 to +0.39 dB on the transistors
 (model bench).
+
+10. Fourth-order ladder core
+----------------------------
+
+The ladder core (``ilinlog_ladder_core``) reuses every block of the biquad
+and replaces its two integrators by the four variants ladder_integrator1 to
+4. A leaf cell of its own, ladder_bias, turns the bias mirror's pbias_trim
+into the ladder's line at 2/3 of I0, which feeds the compressor, the
+precharge replica and the four integrators in place of the trimmed line. The
+bias mirror's nbias_trim drives nothing outside the mirror. The figures of
+this section are on the schematic of every block, with the integrator
+netlists of the variant table (12, 28, 28 and 12 capacitor units), from
+scratch decks of the core or from copies of the wakeup deck around
+``ilinlog_ladder``. The lift poles and the first response runs used hand-made
+copies of the variant netlists, which were later checked device by device
+against the netlisted variants.
+
+10.1 Ratio of the ladder lines
+   The first ladder_bias took the p line from two plain NMOS units of the n
+   line. Their drains sat at the p line (0.59 to 1.10 V) while the n line
+   diodes sat at their V_GS (0.47 to 0.55 V), so the p line carried 1.008 /
+   1.030 / 1.048 / 1.053 times the n line at slow / tt / fast / ff_hot_high
+   (operating point of ladder_bias with the bias pair). Every lift source
+   then delivered more than its sink returned, which acts as negative
+   damping in integrators 2 and 3. Each n line diode now sits under an LVT
+   cascode diode, and each p line source under an LVT cascode with its gate
+   on that node, so the unit drains sit at the diode voltage. The p line
+   reads 1.001 to 1.004 times the n line at the five corners. At slow the
+   cascodes keep only 50 mV of V_DS, where they pass the unit's own drain
+   voltage, which is then already close to the diode's.
+
+10.2 Fast units under the cascode diodes
+   With the cascode diodes the n line node sits 0.85 to 1.04 V above VSS,
+   and an NMOS drain switch for the fast units lost its overdrive, so fast
+   raised the line by 2.2 times at slow and 3.8 times at tt in place of 5.
+   The switch moved to the sources of the fast units as a PMOS, which gave
+   4.83 to 4.90 times, and at W=4 L=0.5 both lines rise 4.95 to 4.98 times
+   at tt, slow and fast.
+
+10.3 Kick when fast falls
+   The p line followed the n line through its own diodes and took about
+   three times as long to settle, because its 13.3 nA drive 21 lift sources
+   and other PMOS gates. When fast fell the lift sources delivered up to
+   1.5 times what their sinks returned for tens of microseconds, which
+   lifted x4 by 17.5 mV and the outputs by 55% (scratch core transient with
+   fast stepped, tt). The
+   common-mode error decays with the slowest common-mode pole, and the
+   multiplicative error on both sides becomes a differential error under a
+   static input. Attempts on the wakeup bench around the ladder, three
+   wake-ups at m = 0, +0.9 and -0.9:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Worst error
+      * - 1
+        - p line from two units of the loaded n line
+        - 3.67% (m = 0) and 6.44% (+-0.9) at tt
+      * - 2
+        - as 1, with a comparator kicker that pulls the p line up while it
+          carries over 1.25 times the n line (five and four units in series)
+        - 4.67% at m = 0, tt (one wake-up). The comparator node charged
+          through the series stacks and rose 20 us after fast fell, when
+          the p line had nearly settled, so it was removed
+      * - 3
+        - p line from a master, a second n line of the same units and
+          cascodes that carries only the p line sources
+        - 0.11 / 0.36 / 0.21% at m = 0 and 1.76 / 1.43 / 0.84% at +-0.9,
+          at tt / slow / ss_hot_high, 1.56% at fast (row missed)
+
+   With the master the p line and the loaded n line follow pbias_trim with
+   about the same lag, and the core transient leaves x4 within 0.26 /
+   0.12 / 0.21 mV of its rest level 380 us after fast falls at tt / slow /
+   fast, against 4.6 mV before. Two trials on that core transient were not
+   taken. A p line from two units of nbias_trim into three diodes settled
+   faster than the n line, but its ratio in fast mode moved by 0.9% and the
+   states sat 3.5 mV high while fast was up. A MIM capacitor of one to four
+   units on the loaded n line, with the master, drove the states 1 to 14 mV
+   low, so the lags were already balanced without it. The master costs
+   20 nA.
+
+   The error left at +-0.9 is differential. While fast is up the states
+   rest 2 to 4% above their settled level (operating point of the core with
+   fast high, tt), and the differential output sits 2.3% of full scale low,
+   so the step when fast falls rings through the ladder's pole pair of Q
+   1.3 and is still 1.8% at READY. The limit stays missed on the schematic
+   after three attempts. A smaller fast-mode error needs the E- mirrors and
+   lifts to hold their ratios at five times their current, or a differential
+   precharge of the states, which the design review's finding L2 offers.
+
+10.4 Lift poles
+   Each lift is four unit diodes at I_T/2 with two sources and two sinks.
+   Its pole comes from the phase of the lift against its state in the AC
+   run of the core at 2 kHz (10 kHz agrees within 15%). The gate count is
+   the E+ and E- unit gates on the lift besides its own diodes. The
+   compressor lift is two diodes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Lift
+        - Gates
+        - tt (fc 943 Hz)
+        - slow (fc 759 Hz)
+        - fast (fc 1188 Hz)
+      * - x1
+        - 4 (self, cross, integrator 2's lip and lfp)
+        - 66.9 kHz
+        - 60.3 kHz
+        - 75.2 kHz
+      * - x2
+        - 6 (self, cross, integrator 1's lf2 and lf3, integrator 3's lip and lfp)
+        - 46.7 kHz
+        - 42.0 kHz
+        - 52.6 kHz
+      * - x3
+        - 6 (self, cross, integrator 2's lf2 and lf3, integrator 4's lip and lfp)
+        - 48.7 kHz
+        - 43.8 kHz
+        - 55.0 kHz
+      * - x4
+        - 4 (self, cross, integrator 3's lf2 and lf3)
+        - 50.1 kHz
+        - 45.5 kHz
+        - 55.9 kHz
+      * - compressor
+        - 3 (integrator 1's lip and lfp, sense replica)
+        - 51.5 kHz
+        - 43.8 kHz
+        - 63.8 kHz
+
+   The lowest pole is 49 / 55 / 44 times the cutoff at tt / slow / fast, so
+   no second lift was needed. The lags still sharpen the response a little
+   (note 10.5).
+
+10.5 Response and capacitor units
+   Differential AC response of the core at mid-scale trim, with each gain
+   taken against the DC gain at the measured cutoff fc:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Cutoff
+        - DC gain
+        - Peaking
+        - fc/2
+        - 2 fc
+        - 6 fc
+      * - tt
+        - 943.5 Hz
+        - +0.27 dB
+        - 0.14 dB
+        - +0.11 dB
+        - -25.49 dB
+        - -60.84 dB
+      * - slow
+        - 759.3 Hz
+        - +0.28 dB
+        - 0.10 dB
+        - +0.08 dB
+        - -25.10 dB
+        - -60.63 dB
+      * - fast
+        - 1187.9 Hz
+        - +0.17 dB
+        - 0.17 dB
+        - +0.13 dB
+        - -25.71 dB
+        - -60.88 dB
+      * - ff_hot_high
+        - 720.9 Hz
+        - +0.15 dB
+        - 0.13 dB
+        - +0.10 dB
+        - -25.53 dB
+        - -61.16 dB
+      * - ss_hot_high
+        - 746.3 Hz
+        - +0.16 dB
+        - 0.10 dB
+        - +0.09 dB
+        - -25.28 dB
+        - -60.88 dB
+
+   The ideal ladder gives -0.017, -24.1 and -62.3 dB there. With 12 and 28
+   units the capacitor ratio is 2.333 against 2.414, which alone puts the
+   gain at twice the measured cutoff at -24.5 dB, and the lift lags of note
+   10.4 take about 0.8 dB more in the state-space model. Against the DC
+   gain the fast corner misses the aim of -24.1 +- 1.5 dB by 0.11 dB, and
+   against 0 dB it reads -25.55 dB, inside it by 0.05 dB. The cutoff at
+   ff_hot_high is 720.9 Hz on the schematic, 2.1% under the biquad's 736.6
+   Hz in the same view, and the extracted biquad lost 2.8% against its
+   schematic there.
+
+   A trial with 11 and 27 units (ratio 2.455, scratch copies of the variant
+   netlists) read a cutoff of 975.6 / 1227.8 / 747.0 Hz and a gain at twice
+   the cutoff of -24.93 / -25.17 / -25.04 dB at tt / fast / ff_hot_high,
+   with 0.12 / 0.15 / 0.11 dB of peaking. It centres the cutoff on the
+   biquad's, keeps 0.4 to 0.6 dB more margin at 2 fc and needs eight MIM
+   units less, so it is the better choice for the variants.
+
+10.6 Common mode
+   With cm_ctrl held for small signals (a scratch aid on the core), the
+   output common mode follows the input common mode with a DC gain of 0.280
+   / 0.276 / 0.272 and falls 3 dB at 397 / 322 / 508 Hz (0.42 / 0.42 / 0.43
+   fc) at tt / slow / fast. The network of the variant table gives 0.271
+   and 0.39 fc, as output current over input current of one side. The
+   common-mode loop, broken at cm_ctrl inside the core with the ladder's
+   real loads (double injection as in the cmfb_loop bench), has a phase
+   margin of 64.0 / 62.9 / 64.8 / 60.6 / 61.4 degrees and 43.6 to 43.9 dB
+   of loop gain at 50 Hz at tt / slow / fast / ff_hot_high / ss_hot_high.
+
+10.7 Supply
+   The wakeup deck reads 0.975 uA at tt 1 to 2 ms after READY, and the
+   worst power-down interval 1.57 nA at fast. An operating point of the
+   core at tt with each block on its own supply gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current
+      * - bias_reference, bias_mirror
+        - 63 nA, 168 nA
+      * - ladder_bias (n line 20 nA, master 20 nA, p line 13 nA, kickers)
+        - 58 nA
+      * - log_compressor, cmfb_ota
+        - 170 nA, 92 nA
+      * - ladder integrators 1 to 4 from VDDA
+        - 60 nA each, 240 nA
+      * - precharge_replica, with the E+ currents of all four integrators on its rail
+        - 183 nA
+
+   The E+ units draw their current through the replica's rail, about
+   (kappa + damping) I_T a side and integrator, about 113 nA in all by
+   count, so the
+   integrators take about 353 nA against the budget of 350 nA. The bias
+   mirror's nbias_trim line draws 80 nA for nothing in the ladder, and each
+   integrator's pcas sink another I_T.
+
+10.8 Residual at READY for the schedule kept
+   The sequencer is the biquad's: the states are released 22 cycles after
+   PD falls, fast holds 15 cycles and READY rises 42 cycles after release.
+   An ideal ladder released from zero differential state under a static
+   input of 0.9 of full scale, with the line at k times its rest value for
+   15 cycles and at its rest value for 27, leaves at READY, as % of full
+   scale and worst over nominal cutoffs of 700 to 1400 Hz:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Line while fast
+        - Ideal capacitor ratio
+        - 12 and 28 units
+      * - 2 times
+        - 2.67%
+        - 2.85%
+      * - 4 times
+        - 0.73%
+        - 0.82%
+      * - 5 times
+        - 0.31%
+        - 0.24%
+
+   The ladder_bias gives 4.97 times, so the linear part is under 0.3% and
+   the rest of the measured error is the fast-mode error of note 10.3.
+   Precharge puts x1 and x2 at 2U and x3 and x4 at U against rest levels of
+   2.41, 1.62, 1.18 and 1.09 U, and that common-mode error decays with the
+   slowest common-mode pole, five times faster while fast is up. The m = 0
+   wake-ups read 0.11 to 0.36%.
+
+10.9 Distortion and operating point
+   Core THD (scratch copy of the full_scale deck, one window of whole
+   periods from 5 ms) reads -59.4 / -54.5 dB at 200 Hz and m = 0.5,
+   -44.4 / -36.8 dB at 200 Hz and m = 1, and -47.7 / -41.8 dB at m = 1 and
+   0.8 fc (755 / 607 Hz) at tt / slow. The states rest at 2.41 / 1.62 /
+   1.18 / 1.09 U at tt and 2.39 / 1.60 / 1.17 / 1.07 U at slow, read by a
+   unit at each state against the compressor diode, and the outputs at
+   28.3 / 23.0 / 35.9 nA a side at tt / slow / fast. At slow every device
+   of the integrators and the expander keeps at least 51 mV of V_DS over
+   its V_DSAT, the least at the E- PMOS input cascodes as in the biquad.
