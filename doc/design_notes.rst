@@ -1120,8 +1120,11 @@ was designed, with ideal bias stand-ins around the block.
    self unit has its four lift diodes around it. The E- mirror puts the two
    inputs of a side a quarter from its ends, so that the outputs share their
    centroid, and every matched row ends in dummies. The capacitor cores of
-   12 and 28 units a side alternate rows of ABBAABBA and BAABBAAB, which put
-   both arrays on one centroid with no dummy inside the core. The biquad's
+   11 and 27 units a side are checkerboards of 3 x 8 and 7 x 8 cells with
+   two dummies in one row, placed so that both arrays share one centroid,
+   which the script checks. The first cores, of 12 and 28 units, alternated
+   rows of ABBAABBA and BAABBAAB with no dummy inside; note 10.5 gives the
+   reason for the change, which kept every cell's size. The biquad's
    GDS has the same shapes as before (KLayout layout comparison), passes
    DRC and LVS, and its planted fault is still caught (signoff run of the
    integrator configuration, drc, lvs and faults only).

@@ -633,3 +633,65 @@ sequencer and flow benches were not run. The findings are listed below.
        rises, which no row judges.
      - None.
      - wakeup_error, powerdown_output, cutoff at ff_hot_high
+
+11. Review of the fourth-order ladder plan
+------------------------------------------
+
+The plan of the fourth-order ladder was reviewed before design by a reviewer
+who had no part in it, with the specification, the biquad's design notes and
+the integrator schematic. The findings below are that review's, with the run
+or row of the ladder's configuration (``signoff/ilinlog_ladder.toml``) that
+covers each. Their IDs are those of the review and belong to this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - high
+     - Every state resting at U while the ladder peaks inside (x1 1.81 at
+       1.16 fc, x2 1.40 at 0.88 fc) clips x2 at the slow corner above
+       0.35 fc at m = 1, and x1 in a wake-up with 0.9 of full scale.
+     - Each state rests above its own peak. As built the common-mode losses
+       are 0.5, 2.5, 3 and 0.5 with 0, 1, 2 and 1 units of the biquad's
+       injection, which puts the states at 2.38, 1.58, 1.14 and 1.04 U
+       (design notes 11.1).
+     - full_scale_thd (200 Hz) and full_scale_thd_fc (0.8 fc) at m = 1,
+       every corner
+   * - L2
+     - high
+     - With the biquad's schedule and a fast line of twice the current an
+       ideal ladder is 2.35% of full scale from its final value at READY at
+       slow, against 1%.
+     - The ladder's line runs at five times its rest value while fast is
+       high (three more input units of ladder_bias), which leaves at most
+       0.31% on an ideal ladder over cutoffs of 700 to 1400 Hz (design
+       notes 11.4).
+     - wakeup_error, m = 0 and +-0.9, every corner
+   * - L3
+     - high
+     - A supply row of 2.0 uA against the specification's 1.0 uA; the first
+       count gave 1.07 uA at tt.
+     - The ladder's trim line runs at 2/3 of the biquad's I0 (ladder_bias),
+       with capacitors of 12 and 28 units, and the row is 1.0 uA at tt.
+     - supply_current
+   * - L4
+     - medium
+     - Lift poles of 10.6 to 23 kHz with 8 to 10 gates at 5.66 nA raise the
+       Q of the 1.31 pair to 1.8, peak the passband by 1.3 dB and move the
+       cutoff up 12%.
+     - The common-mode loss is set by the E- mirror's output count, so no
+       lift carries more than six gates, and every state's lift has four
+       unit diodes at twice the line (design notes 6.14 and 11.2).
+     - peaking and cutoff, every corner; crossings
+   * - L5
+     - low
+     - The four integrator cells need 0.55 to 0.58 mm2 with their dummy
+       rings, against a budget of 0.5 mm2.
+     - Budget 0.6 mm2. The drawn cells take 0.575 mm2.
+     - cell sizes of ``signoff/ladder_integrators.toml`` (design notes 6.12)

@@ -268,8 +268,8 @@ if {$eplus_units == 4} { lappend ports lf3p lf3n }
 # units. Each core gives both arrays one centroid, which the script checks.
 # With 23 units a side no pattern can map onto itself under a half turn, so
 # the 7 x 7 checkerboard gives up its centre and two corners to dummies (D)
-# and trades three cells to balance the centroids. The ladder's cores pair
-# rows of ABBA groups, whose centroids meet without dummies.
+# and trades three cells to balance the centroids. The ladder's odd counts
+# fare the same way, with two dummies in one row of each checkerboard.
 set cap_w       30
 set cap_l       29.2
 set cap_cores {
@@ -282,19 +282,19 @@ set cap_cores {
         BABABAB
         ABABABD
     }
-    12 {
-        ABBAABBA
-        BAABBAAB
-        ABBAABBA
+    11 {
+        ABABABAB
+        BABABABA
+        ABBDADAB
     }
-    28 {
-        ABBAABBA
-        BAABBAAB
-        ABBAABBA
-        BAABBAAB
-        ABBAABBA
-        BAABBAAB
-        ABBAABBA
+    27 {
+        ABABDBDA
+        BABABABA
+        ABABABAB
+        BABABABA
+        ABABABAB
+        BABABABA
+        ABABABAB
     }
 }
 if {![dict exists $cap_cores $cap_units]} { error "no capacitor core for $cap_units units" }

@@ -83,15 +83,15 @@ cw_casc    casc         vss 100f
 * State pocket junctions missing from the extraction
 * ------------------------------------------------------------------------------
 
-* The biquad's estimate for a pocket of 1224 um2 and 167.5 um, 207 fF at
-* 1.4 V reverse, stands on every state until the variants are drawn.
-cpw_x1_p x1_p vdda 207f
-cpw_x1_n x1_n vdda 207f
-cpw_x2_p x2_p vdda 207f
-cpw_x2_n x2_n vdda 207f
-cpw_x3_p x3_p vdda 207f
-cpw_x3_n x3_n vdda 207f
-cpw_x4_p x4_p vdda 207f
-cpw_x4_n x4_n vdda 207f
+* Each state's pocket grows with its E+, injection and lift units. The part
+* of its junction that extraction misses (design notes 6.13) stands here.
+cpw_x1_p x1_p vdda 246f
+cpw_x1_n x1_n vdda 246f
+cpw_x2_p x2_p vdda 266f
+cpw_x2_n x2_n vdda 266f
+cpw_x3_p x3_p vdda 285f
+cpw_x3_n x3_n vdda 285f
+cpw_x4_p x4_p vdda 266f
+cpw_x4_n x4_n vdda 266f
 
 .ends ilinlog_ladder_core

@@ -8,10 +8,10 @@
 #   variant               cap  lift  eplus  inject  outputs
 set integrator_variants {
     log_integrator       {23   2     3      1       4}
-    ladder_integrator1   {12   4     4      0       3}
-    ladder_integrator2   {28   4     4      1       7}
-    ladder_integrator3   {28   4     4      2       8}
-    ladder_integrator4   {12   4     4      1       3}
+    ladder_integrator1   {11   4     4      0       3}
+    ladder_integrator2   {27   4     4      1       7}
+    ladder_integrator3   {27   4     4      2       8}
+    ladder_integrator4   {11   4     4      1       3}
 }
 
 # Counts the schematic can draw
