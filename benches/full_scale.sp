@@ -5,6 +5,7 @@ full_scale: core THD at 200 Hz and m = 1, for the mismatch samples
 
 .param pre_level=0 fast_level=0 trim_code=4 m_tone=1
 .include benches/include/core_fixture.spice
+.include benches/include/biquad_core.spice
 .include benches/include/measure.spice
 
 iin_p 0 inp dc 20n sin(20n {20n*m_tone} 200 0)

@@ -5,6 +5,7 @@ response: differential AC response of the core at mid-scale trim
 
 .param pre_level=0 fast_level=0 trim_code=4
 .include benches/include/core_fixture.spice
+.include benches/include/biquad_core.spice
 
 iin_p 0 inp dc 20n ac 0.5
 iin_n 0 inn dc 20n ac 0.5 180

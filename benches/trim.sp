@@ -5,6 +5,7 @@ trim: cutoff over the eight trim codes, best code against 1 kHz
 
 .param pre_level=0 fast_level=0 trim_code=0
 .include benches/include/core_fixture.spice
+.include benches/include/biquad_core.spice
 
 iin_p 0 inp dc 20n ac 0.5
 iin_n 0 inn dc 20n ac 0.5 180

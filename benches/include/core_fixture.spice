@@ -4,6 +4,8 @@
 
 * Each bench that includes this file drives inp and inn with its own current
 * sources and sets pre_level and fast_level (0 or vdd) and trim_code (0 to 7).
+* The device under test follows as its own include (biquad_core.spice or
+* ladder_core.spice), named xdut.
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -29,6 +31,3 @@ rt1   t1_src   trim1   1k
 rt0   t0_src   trim0   1k
 
 .include benches/include/terminations.spice
-
-.include spice/ilinlog_biquad_core.spice
-xdut vdda 0 inp inn outp outn bias_en pre fast trim2 trim1 trim0 ilinlog_biquad_core

@@ -6,7 +6,13 @@
 * sources and sets t_release (PD release), t_hold (clock stop, placed in a low
 * half of the clock, or past the end of the run to keep it running) and
 * t_again (PD raised again at t_again and 2*t_again, each time released
-* t_release later, or past the end of the run for a single wake-up).
+* t_release later, or past the end of the run for a single wake-up). The
+* device under test follows as its own include (biquad_ip.spice or
+* ladder_ip.spice), named xdut.
+*
+* The clock restarts each time PD rises and stops again t_hold later. With
+* t_again a whole number of clock periods it restarts at the start of a
+* period, so no edge is cut.
 
 .param period=30.5176u
 
@@ -29,7 +35,7 @@ vpd_again pd_src pd_first pwl(0 0 {t_again} 0 {t_again+5n} {vddd}
 rpd       pd_src pd 1k
 
 vclk_free clk_free 0 pulse(0 {vddd} 0 5n 5n {period/2-5n} {period})
-bclk_src  clk_src  0 v = v(clk_free)*u({t_hold}-time)
+bclk_src  clk_src  0 v = v(clk_free)*u({t_hold} - (time - {t_again}*floor(time/{t_again})))
 rclk      clk_src  clk 1k
 cclk      clk      0 20f
 
@@ -41,7 +47,3 @@ rt0 trim0     0     1k
 cready ready 0 20f
 
 .include benches/include/terminations.spice
-
-.include spice/ilinlog_biquad_core.spice
-.include spice/ilinlog_biquad.spice
-xdut vdda vddd 0 inp inn outp outn clk pd trim2 trim1 trim0 ready ilinlog_biquad

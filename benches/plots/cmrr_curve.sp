@@ -6,6 +6,7 @@ cmrr_curve: common-mode rejection of the core against frequency
 .param pre_level=0 fast_level=0 trim_code=4
 .param ac_p=0.5 ac_n=-0.5
 .include benches/include/core_fixture.spice
+.include benches/include/biquad_core.spice
 
 iin_p 0 inp dc 20n ac {ac_p}
 iin_n 0 inn dc 20n ac {ac_n}

@@ -8,6 +8,7 @@ thd_sweep: THD of the core at one modulation index for the datasheet
 .param pre_level=0 fast_level=0 trim_code=4 m_tone=0.5
 .csparam m_tone=m_tone
 .include benches/include/core_fixture.spice
+.include benches/include/biquad_core.spice
 .include benches/include/measure.spice
 
 iin_p 0 inp dc 20n sin(20n {20n*m_tone} 200 0)

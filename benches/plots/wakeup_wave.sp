@@ -7,6 +7,7 @@ wakeup_wave: one wake-up of the whole IP for the datasheet
 * A static input at m = 0.5 puts the two outputs apart.
 .param t_release=300u t_hold=1 t_again=1 m_static=0.5
 .include benches/include/ip_fixture.spice
+.include benches/include/biquad_ip.spice
 .csparam period=period
 .model wake_sequencer_cosim d_cosim simulation="ivlng" delay=3u
 + sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
