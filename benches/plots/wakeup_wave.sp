@@ -5,7 +5,7 @@ wakeup_wave: one wake-up of the whole IP for the datasheet
 
 * The supplies ramp under PD, PD falls at 0.3 ms and the clock keeps running.
 * A static input at m = 0.5 puts the two outputs apart.
-.param t_release=300u t_hold=1 t_again=1 m_static=0.5
+.param t_release=300u t_skew=0 t_hold=1 t_again=1 m_static=0.5
 .include benches/include/ip_fixture.spice
 .include benches/include/biquad_ip.spice
 .csparam period=period
