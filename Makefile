@@ -95,13 +95,21 @@ layout-png: $(LAYOUT)/log_integrator.gds
 # recorded in the design notes.
 CROSSINGS       := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low
 CROSSING_BENCHES := startup cmfb_loop integrator response cmrr distortion wakeup
+LADDER_CROSSING_BENCHES := cmfb_loop response cmrr full_scale tones wakeup
 
+# The ladder runs even when the biquad's run ends with an error, and the
+# target fails if either did.
 crossings: netlist rtl layout
 	@mkdir -p build/crossings
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) \
 	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/runs \
 	    >build/crossings/crossings.log 2>&1; \
-	    status=$$?; cat build/crossings/crossings.log; exit $$status
+	    status=$$?; cat build/crossings/crossings.log; \
+	signoff sim signoff/crossings/ladder.toml $(LADDER_CROSSING_BENCHES) \
+	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/ladder \
+	    >build/crossings/ladder.log 2>&1; \
+	    ladder_status=$$?; cat build/crossings/ladder.log; \
+	    [ $$status -eq 0 ] && [ $$ladder_status -eq 0 ]
 
 # ------------------------------------------------------------------------------
 # Datasheet plots and tables, outside CI
