@@ -174,9 +174,21 @@ model-records: netlist rtl layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The configurations run side by side, because the ladder's and the biquad's
+# long transients together outlast the CI budget when run one after another.
 test: netlist rtl layout
 	tests/run_tests.sh
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff
+	@pids=""; \
+	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue;; esac; \
-	    signoff run $$config || exit 1; \
-	done
+	    signoff run $$config >build/signoff/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
