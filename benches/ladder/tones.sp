@@ -6,14 +6,14 @@ tones: 6 kHz rejection, 200 Hz gain, THD and output common-mode shift of the who
 * The clock stops in a low half after READY, 76.75 periods from the start.
 * The output common mode is read at rest in the 0.5 ms before the first tone.
 * The 6 kHz tone at m_high runs alone from t_high to t_tone, and its last
-* 2 ms are judged. The 200 Hz tone at m_tone then starts, and one of its
+* millisecond is judged. The 200 Hz tone at m_tone then starts, and one of its
 * periods is judged after t_settle. Both tones share one wake-up, where the
 * running clock makes each millisecond cost twice as much. Each window holds
 * a whole number of periods of its tone, so t_settle_high must be a whole
-* number of milliseconds.
+* number of 6 kHz periods.
 .param t_release=300u t_skew=0 t_hold={76.75*period} t_again=1
-.param t_high=3.0m m_high=0.25 t_settle_high=2m m_tone=0.5 t_settle=3m
-.param t_tone={t_high+t_settle_high+2m} t_stop={t_tone+t_settle+5m}
+.param t_high=3.0m m_high=0.25 t_settle_high=1.5m m_tone=0.5 t_settle=2m
+.param t_tone={t_high+t_settle_high+1m} t_stop={t_tone+t_settle+5m}
 .csparam t_hold=t_hold
 .csparam t_high=t_high
 .csparam m_high=m_high
