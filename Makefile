@@ -8,7 +8,7 @@ NETLIST  := build/netlist
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 CONFIGS  := $(wildcard signoff/*.toml)
 
-.PHONY: all netlist rtl layout layout-png sequencer flow test crossings datasheet model-records clean
+.PHONY: all netlist rtl layout layout-png sequencer flow test crossings datasheet datasheet-ladder model-records clean
 
 all: netlist rtl layout
 
@@ -153,6 +153,13 @@ datasheet: netlist rtl layout $(VENV)/bin/python
 	    --values signoff/ilinlog_biquad.toml $(DATASHEET_VALUES) \
 	    --values signoff/log_integrator.toml $(INTEGRATOR_VALUES) \
 	    --pending signoff/pending --output doc/datasheet_tables.rst
+
+# The ladder's response plot, from its own data deck
+datasheet-ladder: netlist rtl layout $(VENV)/bin/python
+	signoff sim signoff/plots/ladder_plots.toml ladder_response_curve \
+	    --corner tt,slow,fast -j 3 --out $(PLOTS)/ladder
+	$(VENV)/bin/python scripts/ladder_plot.py --curves $(PLOTS)/ladder \
+	    --output doc/datasheet_ladder_response.png
 
 # ------------------------------------------------------------------------------
 # Model records, run once outside CI

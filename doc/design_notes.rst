@@ -1895,3 +1895,24 @@ against the netlisted variants.
    28.3 / 23.0 / 35.9 nA a side at tt / slow / fast. At slow every device
    of the integrators and the expander keeps at least 51 mV of V_DS over
    its V_DSAT, the least at the E- PMOS input cascodes as in the biquad.
+
+10.10 Capacitor units of 11 and 27
+   The variants were redrawn with 11 and 27 capacitor units a side, the
+   choice of note 10.5, because the extracted integrators lower the cutoff
+   by about 4% against their schematics (ladder_response_curve at slow and
+   fast, 757 and 1172 Hz against 787 and 1231 Hz from the response bench on
+   the schematic), and the ladder's cutoff at ff_hot_high must stay above
+   700 Hz. Two checkerboard cores with two dummies in one row keep the cell
+   sizes of the first cores, and the integrator configuration passes its
+   DRC, LVS and faults with them.
+
+10.11 What the residual at READY is not
+   The linear part of the step when fast falls cannot explain the error
+   left at READY. An ideal ladder started with every state 1 off its final
+   value keeps 0.07 to 0.11 of it at x4 after the 27 cycles from the end of
+   fast to READY, over cutoffs of 760 to 1188 Hz (scratch state-space run),
+   so a 2.3% step would leave at most 0.25%. The error of about 1.8% at
+   READY must come from something that settles more slowly than the
+   ladder's poles after fast falls, such as the lines or the precharged
+   common mode of the states. It was not found in this work, and the row
+   stays open with its three attempts in note 10.3.
