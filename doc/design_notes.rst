@@ -1608,3 +1608,231 @@ not in the model, nor are noise, mismatch, the kick when fast falls (note
 4.4) and the range of the E- mirror at large state ratios. The model's gain
 at 20 Hz is +0.16 to +0.18 dB against +0.01 to +0.39 dB on the transistors
 (model bench).
+
+10. Sign-off benches of the ladder
+----------------------------------
+
+The ladder's configuration runs its own rows on the benches of the biquad
+wherever the two filters share a measurement. A bench deck names its
+fixture, its device under test (the biquad's or the ladder's core or whole
+IP) and its runs, each as an include, so a ladder deck differs from the
+biquad's only in what it includes and in its times. The ladder has two decks
+of its own: the response bench, which adds the points at fc/2, fc, 2 fc and
+6 fc and the common-mode network with the loop held, and the tones bench,
+which puts the 6 kHz tone and then the 200 Hz tone through one wake-up.
+The biquad's decks print the same figures as before at tt, and their
+flattened netlists hold the same devices in the same order.
+
+The table below gives the figures of ``signoff sim`` runs of the ladder's
+configuration, with the extracted integrators and every other block as a
+schematic, and the time of each run with three runs at once. The slow run of
+the tones bench judged 6 kHz over 2 ms after 2 ms (note 10.4), and the run
+time of the tones bench is that of this 14 ms run. The present run is 12.5 ms
+long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - tt
+     - slow
+     - Run time at tt (s)
+   * - response, cutoff (Hz)
+     - 907.2
+     - 733.4
+     - 12
+   * - response, peaking (dB)
+     - 0.151
+     - 0.112
+     -
+   * - response, gain at 2 fc against -24.1 dB (dB)
+     - -1.47
+     - -1.13
+     -
+   * - response, gain at fc/2, 2 fc, 6 fc (dB)
+     - +0.118, -25.57, -60.88
+     - +0.095, -25.23, -60.72
+     -
+   * - response, common mode with the loop held, gain and -3 dB point
+     - 0.280, 387 Hz
+     - 0.277, 315 Hz
+     -
+   * - cmrr, rejection at 50 Hz (dB)
+     - 55.2
+     - 55.4
+     - 11
+   * - cmfb_loop, phase margin (deg)
+     - 64.9
+     - 63.8
+     - 3
+   * - startup, settling (us)
+     - 14.5
+     - 14.4
+     - 9
+   * - full_scale, THD at m = 1 and 0.8 fc (dB)
+     - -46.5
+     - -41.7
+     - 27
+   * - noise, THD at m = 1 and 200 Hz (dB)
+     - -43.6
+     - -36.0
+     - 58
+   * - noise, dynamic range (dB, .noise estimate)
+     - 47.2
+     - 47.6
+     -
+   * - tones, gain at 200 Hz (dB)
+     - +0.276
+     - +0.283
+     - 302 (14 ms run)
+   * - tones, rejection of 6 kHz (dB)
+     - 66.5
+     - 69.4
+     -
+   * - tones, THD and common-mode shift at m = 0.5
+     - -55.9 dB, 0.52%
+     - -54.0 dB, 0.64%
+     -
+   * - wakeup, READY and error at READY
+     - 1.951 ms, 1.91%
+     - 1.951 ms, 1.31%
+     - 425
+   * - wakeup, supply and power-down current
+     - 0.975 uA, 1.32 nA
+     - 0.799 uA, 1.21 nA
+     -
+
+A run of the faults check (``signoff run --only faults``) simulated the clean
+rows at the six corners before it was stopped, to keep within the cores at
+hand. The table below gives what it finished of the response, cmrr and tones
+benches, with the extracted integrators. Its mismatch samples of the cmrr
+bench read 45.1 to 56.0 dB in the 11 that finished at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - ff_hot_high
+     - ss_hot_high
+     - ff_cold_low
+   * - Cutoff (Hz)
+     - 907.2
+     - 733.4
+     - 1136.9
+     - 696.6
+     - 721.1
+     - 1168.8
+   * - Peaking (dB)
+     - 0.151
+     - 0.112
+     - 0.184
+     - 0.142
+     - 0.122
+     - 0.187
+   * - Gain at 2 fc against -24.1 dB (dB)
+     - -1.47
+     - -1.13
+     - -1.69
+     - -1.55
+     - -1.32
+     - -1.65
+   * - Rejection at 50 Hz (dB)
+     - 55.2
+     - 55.4
+     - 55.2
+     - 55.6
+     - 55.3
+     - 55.2
+   * - Gain at 200 Hz (dB)
+     - +0.276
+     - +0.283
+     - +0.166
+     - +0.167
+     - +0.182
+     - +0.329
+   * - Rejection of 6 kHz (dB)
+     - 66.5
+     - 71.2
+     - 55.7
+     - 70.8
+     - 70.5
+     - 54.9
+   * - THD at m = 0.5 (dB)
+     - -55.9
+     - -54.0
+     - -61.2
+     - -48.7
+     - -53.2
+     - -59.9
+   * - Output common-mode shift (%)
+     - 0.52
+     - 0.64
+     - 0.42
+     - 0.81
+     - 0.56
+     - 0.46
+   * - Tones run time at a load average of 8 to 11 (s)
+     - 397
+     - 402
+     - 447
+     - 350
+     - 347
+     - 360
+
+10.1 Final value read too early
+   The first wake-up bench of the ladder lasted 126 clock periods a wake-up,
+   and read the final output 1.6 ms after READY. Lengthened to 142 periods
+   (2.07 ms after READY), the final outputs of the second wake-up moved by
+   29 pA, 0.15% of full scale (wakeup bench at tt, schematic integrators).
+   A scratch run of one wake-up at m = 0.9, read up to 7.7 ms after READY,
+   put the output within 0.11% of full scale of its last value 1.5 ms after
+   READY and within 0.024% from 2 ms on, so every wake-up now lasts 142 periods and the supply
+   current is read 1 to 2 ms after READY, as for the biquad.
+
+10.2 Run time of the whole-IP benches
+   With the clock running, a millisecond of whole-IP transient took about
+   32 s at tt against 16 s with the clock stopped, because every clock edge
+   cuts the step (a fit to the first function and wake-up runs of the ladder,
+   schematic integrators). By that fit the biquad's wake-up bench, run
+   unchanged on the ladder, would take about 7 minutes a corner. The clock now stops 76.75
+   periods after each PD rise, after READY, and restarts with the next PD
+   rise. Each release comes a third of a clock period later than the one
+   before, so the three wake-ups still meet the clock at three phases. The
+   6 kHz and 200 Hz tones share one wake-up in the tones bench, which saves a
+   wake-up a corner against separate function and distortion benches.
+
+10.3 THD read in one period
+   The 200 Hz THD of the whole IP read -53.1 to -58.7 dB at tt as the judged
+   period moved (tones and distortion runs, schematic integrators). A scratch
+   run of four successive periods after one tone start gave a third harmonic
+   of -58.3 to -58.6 dB and the other harmonics at -68 to -122 dB in three of
+   them. In the third period every harmonic rose (the third to -55.6 dB, the
+   others near -62 dB), so the spread is a disturbance of the numerics and
+   not settling. It can only raise the figure, and the row's limit is
+   -40 dB.
+
+10.4 Rejection above 60 dB
+   The 6 kHz output is about 6 pA at m = 0.25, near the current tolerance of
+   the transient. Its gain read -62.4 dB with a 2 ms window after 2 ms and
+   -66.2 dB with a 1 ms window after 1.5 ms, against about -64 dB from the
+   AC response, taken from its gain at 6 fc (5.44 kHz) and a slope of 80 dB
+   a decade (tones and response benches at tt, extracted integrators). At the row's limit of 45 dB the output would be 56 pA, so
+   the figure is a few dB uncertain only where it passes by far. The 1 ms
+   window is kept.
+
+10.5 CI time
+   The budget of the ladder's configuration is 12 minutes of CI on eight
+   cores. From the run times above, a corner costs about 1030 s of one core
+   (wakeup 425 s at tt and 513 s at slow beside other runs, tones 350 to
+   450 s at a load average of 8 to 11, noise 60 to 70 s, the rest about
+   100 s), and the 87 further cmrr samples about 14 s each, which gives
+   about 15 minutes of eight fully used cores. The same count for the
+   biquad's configuration, with its flow and model benches guessed, gives
+   about 19 minutes against the 14 minutes that CI takes, and scaled by that
+   ratio the ladder adds 11 to 13 minutes, which is at the limit and has not
+   been measured in CI. Each cmrr run spends about 8 of its 11 s in an
+   operating point that needs gmin stepping (2242 iterations at tt), so a
+   core whose operating point converges directly would save about a tenth.
