@@ -660,7 +660,7 @@ covers each. Their IDs are those of the review and belong to this section.
      - Each state rests above its own peak. As built the common-mode losses
        are 0.5, 2.5, 3 and 0.5 with 0, 1, 2 and 1 units of the biquad's
        injection, which puts the states at 2.38, 1.58, 1.14 and 1.04 U
-       (design notes 11.1).
+       (design notes 10.9).
      - full_scale_thd (200 Hz) and full_scale_thd_fc (0.8 fc) at m = 1,
        every corner
    * - L2
@@ -671,7 +671,7 @@ covers each. Their IDs are those of the review and belong to this section.
      - The ladder's line runs at five times its rest value while fast is
        high (three more input units of ladder_bias), which leaves at most
        0.31% on an ideal ladder over cutoffs of 700 to 1400 Hz (design
-       notes 11.4).
+       notes 10.8).
      - wakeup_error, m = 0 and +-0.9, every corner
    * - L3
      - high
@@ -687,7 +687,7 @@ covers each. Their IDs are those of the review and belong to this section.
        cutoff up 12%.
      - The common-mode loss is set by the E- mirror's output count, so no
        lift carries more than six gates, and every state's lift has four
-       unit diodes at twice the line (design notes 6.14 and 11.2).
+       unit diodes at twice the line (design notes 6.14 and 10.4).
      - peaking and cutoff, every corner; crossings
    * - L5
      - low
