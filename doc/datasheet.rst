@@ -365,3 +365,209 @@ requires the row named beside it to fail.
 
 .. include:: datasheet_tables.rst
    :start-after: .. part: open items
+
+8. Fourth-order ladder
+----------------------
+
+ilinlog_ladder is a fourth-order Butterworth lowpass with a 1 kHz cutoff and
+the same pins, supplies, controls and timing as the biquad (section 2), so it
+is a drop-in for it. Four variants of the biquad's integrator form a
+leapfrog simulation of the doubly terminated LC ladder, and the compressor,
+expander, common-mode loop, reference, trim mirror, precharge replica and
+sequencer are the biquad's. The ladder's trim line runs at 2/3 of the
+biquad's from a small mirror of its own (ladder_bias), and at five times that
+while the sequencer's fast phase lasts. Each state rests above its own peak
+inside the passband (2.4, 1.6, 1.2 and 1.1 times the input's quiescent
+level), set by the common-mode loss of each integrator and by injection.
+
+The table below gives the ladder's rows from ``signoff run
+signoff/ilinlog_ladder.toml`` on commit 6e8de52, outside CI, with the four
+integrators from their extracted layouts and every other block from its
+schematic. The error at READY is missed with a static input of 0.9 of full
+scale and stands in the open items. The analog supply current is 0.975 uA at
+tt, of which the four integrators take about 316 nA.
+
+.. list-table:: Rows of the ladder
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow
+     - fast
+     - ff_hot_high
+     - ss_hot_high
+     - ff_cold_low
+     - Bench
+   * - Passband gain at 200 Hz
+     - -1 to +1 dB at tt
+     - +0.28 dB
+     - 
+     - 
+     - 
+     - 
+     - 
+     - tones
+   * - Rejection of 6 kHz against 200 Hz
+     - at least 45 dB
+     - 62.9 dB
+     - 74.8 dB
+     - 54.5 dB
+     - 71.3 dB
+     - 72.8 dB
+     - 53.8 dB
+     - tones
+   * - Cutoff at mid-scale trim
+     - 0.7 to 1.4 kHz
+     - 937 Hz
+     - 758 Hz
+     - 1173 Hz
+     - 720 Hz
+     - 745 Hz
+     - 1206 Hz
+     - response
+   * - Passband peaking above the DC gain
+     - at most 0.5 dB
+     - 0.14 dB
+     - 0.10 dB
+     - 0.17 dB
+     - 0.13 dB
+     - 0.11 dB
+     - 0.17 dB
+     - response
+   * - Gain at 2 fc against the ideal -24.1 dB
+     - within 1.5 dB
+     - -0.99 dB
+     - -0.65 dB
+     - -1.24 dB
+     - -1.06 dB
+     - -0.83 dB
+     - -1.19 dB
+     - response
+   * - CMRR at 50 Hz, nominal
+     - at least 40 dB
+     - 55.2 dB
+     - 55.4 dB
+     - 55.2 dB
+     - 55.6 dB
+     - 55.3 dB
+     - 55.2 dB
+     - cmrr
+   * - CMRR at 50 Hz, worst of 30 mismatch samples
+     - at least 40 dB
+     - 45.1 dB
+     - 44.4 dB
+     - 46.1 dB
+     - 
+     - 
+     - 
+     - cmrr
+   * - Output common-mode shift, 200 Hz at m = 0.5
+     - at most 1%
+     - 0.52 %
+     - 0.66 %
+     - 0.42 %
+     - 0.81 %
+     - 0.56 %
+     - 0.46 %
+     - tones
+   * - THD, 200 Hz at m = 0.5 (extracted integrators)
+     - at most -40 dB
+     - -57.0 dB
+     - -55.3 dB
+     - -62.8 dB
+     - -52.1 dB
+     - -55.7 dB
+     - -60.9 dB
+     - tones
+   * - THD at m = 1, 200 Hz
+     - at most -30 dB
+     - -43.8 dB
+     - -36.2 dB
+     - -50.8 dB
+     - -39.5 dB
+     - -42.5 dB
+     - -46.6 dB
+     - noise
+   * - THD at m = 1, 0.8 fc
+     - at most -30 dB
+     - -45.7 dB
+     - -41.6 dB
+     - -47.5 dB
+     - -41.5 dB
+     - -47.2 dB
+     - -46.1 dB
+     - full_scale
+   * - Power-down release to READY
+     - at most 2 ms
+     - 1.951 ms
+     - 1.951 ms
+     - 1.951 ms
+     - 1.951 ms
+     - 1.951 ms
+     - 1.951 ms
+     - wakeup
+   * - Output error at READY, worst of m = 0, +0.9, -0.9 (missed, pending)
+     - at most 1% of full scale
+     - 2.25 %
+     - 1.53 %
+     - 2.08 %
+     - 0.37 %
+     - 0.75 %
+     - 1.89 %
+     - wakeup
+   * - Analog supply current after READY
+     - at most 1.0 uA at tt
+     - 0.975 uA
+     - 
+     - 
+     - 
+     - 
+     - 
+     - wakeup
+   * - Analog power-down current
+     - at most 20 nA at fast
+     - 
+     - 
+     - 2.36 nA
+     - 
+     - 
+     - 
+     - wakeup
+   * - Common-mode loop phase margin
+     - at least 45 deg
+     - 65.0 deg
+     - 63.8 deg
+     - 65.7 deg
+     - 61.6 deg
+     - 62.4 deg
+     - 66.8 deg
+     - cmfb_loop
+   * - Reference start-up after bias enable
+     - at most 200 us
+     - 14.5 us
+     - 14.4 us
+     - 14.7 us
+     - 17.4 us
+     - 15.4 us
+     - 13.7 us
+     - startup
+   * - Dynamic range, .noise estimate (stretch, missed)
+     - at least 55 dB
+     - 47.2 dB
+     - 47.6 dB
+     - 46.0 dB
+     - 47.9 dB
+     - 47.6 dB
+     - 46.8 dB
+     - noise
+
+.. figure:: datasheet_ladder_response.png
+   :alt: Ladder response
+
+   Differential current gain of the ladder's core at mid-scale trim, at tt,
+   slow and fast, against the ideal fourth-order Butterworth at 1 kHz.
+   Extracted integrators, make datasheet-ladder on commit 6e8de52.
+
+The four drawn integrator cells take 0.575 mm2 with their dummy rings. They
+pass DRC and LVS in their own configuration, signoff/ladder_integrators.toml.

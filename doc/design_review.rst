@@ -659,8 +659,9 @@ covers each. Their IDs are those of the review and belong to this section.
        0.35 fc at m = 1, and x1 in a wake-up with 0.9 of full scale.
      - Each state rests above its own peak. As built the common-mode losses
        are 0.5, 2.5, 3 and 0.5 with 0, 1, 2 and 1 units of the biquad's
-       injection, which puts the states at 2.38, 1.58, 1.14 and 1.04 U
-       (design notes 10.9).
+       injection, which puts the states at 2.38, 1.58, 1.14 and 1.04 U by
+       the balance and at 2.41, 1.62, 1.18 and 1.09 U at tt on the
+       transistors (design notes 10.9).
      - full_scale_thd (200 Hz) and full_scale_thd_fc (0.8 fc) at m = 1,
        every corner
    * - L2
@@ -695,3 +696,69 @@ covers each. Their IDs are those of the review and belong to this section.
        rings, against a budget of 0.5 mm2.
      - Budget 0.6 mm2. The drawn cells take 0.575 mm2.
      - cell sizes of ``signoff/ladder_integrators.toml`` (design notes 6.12)
+
+12. Review of the ladder as designed
+------------------------------------
+
+The ladder as designed (the ladder_bias line at 2/3 of I0, the integrator
+variants with their common-mode losses set by the E- mirror's output count
+and four-unit lifts, the injections, the precharge levels and the fast line
+at five times its rest value) was given, with the specification alone and
+the netlists of the change, to a reviewer who had no part in it. The
+reviewer ran small ngspice benches of the transistor core with the first
+capacitor cores of 12 and 28 units on the schematic, with the controls as
+PWL sources in place of the sequencer. The extracted layout, the 200 Hz
+tones, noise, the common-mode loop's phase margin, mismatch beyond four
+seeds, area and CI time were not checked. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - N1
+     - high
+     - With 0.9 of full scale the error at READY misses 1% at five of six
+       corners (-2.27% at slow, +2.2% at fast). When fast falls the two
+       ladder lines settle with different time constants, so every state
+       sees a common-mode imbalance for about 15 us, which multiplies the
+       differential state, and the output steps by 4 to 9% and rings.
+     - Not fixed in this work. A fast exit that steps each state's sources
+       and sinks with one time constant, or a differential precharge, is
+       the way the review and design notes 10.3 and 10.11 point to.
+     - wakeup_error, open in the pending list
+   * - N2
+     - high
+     - The reviewer's AC bench read the cutoff at 639 Hz (ss, 1.62 V, 70 C,
+       high R and C), 666 Hz (ff_hot_high) and about 656 Hz (slow), and
+       849 Hz at tt, with the 12 and 28 unit cores.
+     - The cores are 11 and 27 units (design notes 10.10). The sign-off
+       response bench reads the cutoffs of the README's ladder table; it
+       read 907 Hz at tt with the first cores where the reviewer's bench
+       read 849 Hz, and that difference was not traced.
+     - cutoff, every corner
+   * - N3
+     - medium
+     - With mismatch at tt and no input two of four seeds put the output
+       21.3 and 18.4 nA off (47 and 40% of full scale), because the common-
+       mode loss is the difference of the E- mirror's output and input, and
+       integrators 2 and 3 multiply the unit mismatch by 3.5 and 4.
+     - Not fixed in this work. Larger E- mirror units or a lower loss with
+       more injection would reduce it, and no row judges the offset yet.
+     - pending item ladder_mismatch_offset
+   * - N4
+     - low
+     - ladder_bias draws 51.8 nA, not the 28 nA of the first budget, and
+       the integrators 316 nA with their E+ current.
+     - Budget corrected in design notes 10.7. The supply row holds.
+     - supply_current
+   * - N5
+     - low
+     - The common-mode gain from input to x4 is 0.27, not 0.13, and the
+       common-mode poles are 0.46, 1.16, 2.43 and 2.85 wc.
+     - The notes quote the measured 0.28 (design notes 10.6).
+     - printed by the response bench

@@ -19,6 +19,20 @@ tied to their sources in deep n-well.
  CLK, PD ─► wake_sequencer ─► bias_en, pre, fast ;  READY ◄─
 ```
 
+The fourth-order ladder `ilinlog_ladder` has the same pins and is a drop-in for the biquad. It
+is a leapfrog simulation of the doubly terminated fourth-order Butterworth ladder built from four
+variants of the same integrator, with the biquad's compressor, expander, common-mode loop,
+reference, trim mirror, precharge replica and sequencer. A leaf cell of its own, `ladder_bias`,
+runs the ladder's trim line at 2/3 of the biquad's and at five times that while the sequencer's
+fast phase lasts.
+
+```
+ INP,INN ─► log_compressor ─► int 1 ─► int 2 ─► int 3 ─► int 4 ─► exp_expander ─► OUTP,OUTN
+              (cm loop)        ▲ └─◄─x─┘ └─◄─x─┘ └─◄─x─┘  │  (damped: int 1 and int 4)
+   bias_reference, bias_mirror ─► ladder_bias (2/3 line, 5x while fast) ─► every trimmed bias
+   precharge_replica, wake_sequencer: the biquad's      ─◄─x─ : feedback crossed (minus sign)
+```
+
 ## 1. Results
 
 Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
@@ -81,6 +95,52 @@ core carries the rest as an estimate (design notes 6.7, pending item pocket_junc
 
 ![log_integrator layout](doc/log_integrator.png)
 
+### 1.1 Fourth-order ladder
+
+Every figure below comes from `signoff run signoff/ilinlog_ladder.toml` on commit 6e8de52 in the
+project's working tree, outside CI (its `build/signoff/ilinlog_ladder/spec/values.csv`), whose
+verdict is SIGNOFF OPEN because the wake-up error row is missed and stands in the pending list.
+The four integrators are simulated from their extracted layouts and every other block from its
+schematic, at the biquad's six corners. The rows are the project's own, from the plan of the
+ladder, and take the biquad's limits where the two filters share a quantity.
+
+| Figure | Limit | tt | slow | fast | ff_hot_high | ss_hot_high | ff_cold_low | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Passband gain at 200 Hz | -1 to +1 dB at tt | +0.28 dB | | | | | | tones |
+| Rejection of 6 kHz against 200 Hz | at least 45 dB | 62.9 dB | 74.8 dB | 54.5 dB | 71.3 dB | 72.8 dB | 53.8 dB | tones |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 937 Hz | 758 Hz | 1173 Hz | 720 Hz | 745 Hz | 1206 Hz | response |
+| Passband peaking above the DC gain | at most 0.5 dB | 0.14 dB | 0.10 dB | 0.17 dB | 0.13 dB | 0.11 dB | 0.17 dB | response |
+| Gain at 2 fc against the ideal -24.1 dB | within 1.5 dB | -0.99 dB | -0.65 dB | -1.24 dB | -1.06 dB | -0.83 dB | -1.19 dB | response |
+| CMRR at 50 Hz, nominal | at least 40 dB | 55.2 dB | 55.4 dB | 55.2 dB | 55.6 dB | 55.3 dB | 55.2 dB | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 45.1 dB | 44.4 dB | 46.1 dB | | | | cmrr |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.52 % | 0.66 % | 0.42 % | 0.81 % | 0.56 % | 0.46 % | tones |
+| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -57.0 dB | -55.3 dB | -62.8 dB | -52.1 dB | -55.7 dB | -60.9 dB | tones |
+| THD at m = 1, 200 Hz | at most -30 dB | -43.8 dB | -36.2 dB | -50.8 dB | -39.5 dB | -42.5 dB | -46.6 dB | noise |
+| THD at m = 1, 0.8 fc | at most -30 dB | -45.7 dB | -41.6 dB | -47.5 dB | -41.5 dB | -47.2 dB | -46.1 dB | full_scale |
+| Power-down release to READY | at most 2 ms | 1.951 ms | 1.951 ms | 1.951 ms | 1.951 ms | 1.951 ms | 1.951 ms | wakeup |
+| Output error at READY, worst of m = 0, +0.9, -0.9 (missed, pending) | at most 1% of full scale | 2.25 % | 1.53 % | 2.08 % | 0.37 % | 0.75 % | 1.89 % | wakeup |
+| Analog supply current after READY | at most 1.0 uA at tt | 0.975 uA | | | | | | wakeup |
+| Analog power-down current | at most 20 nA at fast | | | 2.36 nA | | | | wakeup |
+| Common-mode loop phase margin | at least 45 deg | 65.0 deg | 63.8 deg | 65.7 deg | 61.6 deg | 62.4 deg | 66.8 deg | cmfb_loop |
+| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | 13.7 us | startup |
+| Dynamic range, .noise estimate (stretch, missed) | at least 55 dB | 47.2 dB | 47.6 dB | 46.0 dB | 47.9 dB | 47.6 dB | 46.8 dB | noise |
+
+The response bench also prints the response at fc/2, fc, 2 fc and 6 fc against the ideal
+fourth-order Butterworth (-0.017, -3.01, -24.1 and -62.3 dB), and the common-mode response of the
+core with the loop held (DC gain 0.28, falling 3 dB near 0.4 fc). Its planted fault, integrator 3
+taking the feedback of x4 uncrossed, is caught by the peaking row. The error at READY is missed
+with a static input of 0.9 of full scale: when the fast phase ends, the ladder's two bias lines
+settle at different rates and the states take a common-mode kick that the static input turns into
+a differential error (design notes 10.3 and 10.11, design review section 12). The drawn ladder
+integrators have their own configuration, `signoff/ladder_integrators.toml` (DRC, LVS, a
+common-mode gain row per cell and two planted faults); the four cells take 0.575 mm2.
+
+The plot below shows the ladder's differential response at tt, slow and fast against the ideal
+fourth-order Butterworth at 1 kHz, from `make datasheet-ladder` on commit 6e8de52 (extracted
+integrators, every other block from its schematic).
+
+![ladder response](doc/datasheet_ladder_response.png)
+
 ## 2. Use
 
 The project needs ngspice 45 with XSPICE and the Icarus shim (ivlng), xschem, Icarus Verilog, Magic,
@@ -96,6 +156,8 @@ make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (nee
 make sequencer   # the sequencer's self-checking bench around the model, in Icarus
 make flow        # the stock OpenROAD flow of the sequencer, into build/flow
 make crossings   # each block's shortest bench at five crossings of the ranges, outside CI
+make datasheet-ladder
+                 # the ladder's response plot against the ideal, outside CI
 make model-records
                  # the model at every trim code and corner and a long 200 Hz spectrum, outside CI
 make datasheet DATASHEET_RUN="CI run of commit 1234567"
@@ -114,12 +176,12 @@ The supplies must ramp with PD high, because the sequencer has no reset but PD.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells, one block a schematic |
-| `spice/` | `ilinlog_biquad_core` (analog blocks and wiring) and `ilinlog_biquad` (core, sequencer, drivers) |
+| `xschem/` | leaf cells, one block a schematic; the integrator's variants come from one schematic and the unit counts in `log_integrator_variants.tcl` |
+| `spice/` | `ilinlog_biquad_core` and `ilinlog_ladder_core` (analog blocks and wiring), `ilinlog_biquad` and `ilinlog_ladder` (core, sequencer, drivers), and `ilinlog_control` (sequencer and drivers that both include) |
 | `rtl/` | `wake_sequencer`, synthesisable SystemVerilog |
 | `model/` | `ilinlog_biquad_model`, the timed real-number model of the IP for Icarus, around the sequencer's RTL |
 | `flow/` | the stock OpenROAD flow of the sequencer on sky130_fd_sc_hd: settings, constraints, timing report and figures |
-| `layout/` | Magic scripts of the drawn cells (`log_integrator`), run in batch into `build/layout/` |
+| `layout/` | Magic script of the drawn integrator and its four ladder variants, run in batch into `build/layout/` |
 | `scripts/` | `layout_png.py`, which renders a drawn cell to the picture in `doc/`, and the datasheet's plot and table generators |
 | `benches/` | ngspice decks, one a bench, with shared fixtures and measurement functions in `include/`, the model bench's block decks, scripts and testbenches in `model/` and the datasheet's data decks in `plots/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list, with the crossing and plot configurations in their own folders |
