@@ -2146,3 +2146,40 @@ bench read 45.1 to 56.0 dB in the 11 that finished at tt.
    been measured in CI. Each cmrr run spends about 8 of its 11 s in an
    operating point that needs gmin stepping (2242 iterations at tt), so a
    core whose operating point converges directly would save about a tenth.
+
+11.6 Crossings of the ladder
+   ``make crossings`` runs the ladder's benches through
+   ``signoff/crossings/ladder.toml`` at the five crossings of the ranges.
+   Three of them (ff_hot_high, ss_hot_high and ff_cold_low) are corners of
+   the ladder's configuration, so their figures are those of the sign-off
+   run. The other two were run once on commit 62189d6 (extracted
+   integrators, no mismatch), with the results below. Every row of those
+   benches is met there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss_cold_low
+        - ff_hot_lowvdd
+      * - Cutoff (Hz)
+        - 1240
+        - 1158
+      * - Peaking (dB)
+        - 0.14
+        - 0.14
+      * - Gain at 2 fc against -24.1 dB (dB)
+        - -0.83
+        - -0.96
+      * - CMRR at 50 Hz (dB)
+        - 55.2
+        - 55.2
+      * - Common-mode loop phase margin (deg)
+        - 67.4
+        - 65.8
+      * - THD at m = 1 and 0.8 fc (dB)
+        - -46.7
+        - -48.9
+      * - Reference start-up (us)
+        - 12.0
+        - 14.6

@@ -100,6 +100,7 @@ core carries the rest as an estimate (design notes 6.7, pending item pocket_junc
 Every figure below comes from `signoff run signoff/ilinlog_ladder.toml` on commit 6e8de52 in the
 project's working tree, outside CI (its `build/signoff/ilinlog_ladder/spec/values.csv`), whose
 verdict is SIGNOFF OPEN because the wake-up error row is missed and stands in the pending list.
+The CI run of commit 62189d6 on a clean clone wrote the same values, byte for byte.
 The four integrators are simulated from their extracted layouts and every other block from its
 schematic, at the biquad's six corners. The rows are the project's own, from the plan of the
 ladder, and take the biquad's limits where the two filters share a quantity.
