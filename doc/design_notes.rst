@@ -2153,8 +2153,7 @@ bench read 45.1 to 56.0 dB in the 11 that finished at tt.
    Three of them (ff_hot_high, ss_hot_high and ff_cold_low) are corners of
    the ladder's configuration, so their figures are those of the sign-off
    run. The other two were run once on commit 62189d6 (extracted
-   integrators, no mismatch), with the results below. Every row of those
-   benches is met there.
+   integrators, no mismatch), with the results below.
 
    .. list-table::
       :header-rows: 1
@@ -2183,3 +2182,26 @@ bench read 45.1 to 56.0 dB in the 11 that finished at tt.
       * - Reference start-up (us)
         - 12.0
         - 14.6
+      * - Rejection of 6 kHz (dB)
+        - 52.9
+        - 54.6
+      * - THD at m = 0.5 (dB)
+        - -62.0
+        - -62.3
+      * - Output common-mode shift (%)
+        - 0.41
+        - 0.42
+      * - Error at READY (% of full scale)
+        - 1.52
+        - 2.02
+      * - Analog supply current (uA)
+        - 1.07
+        - 1.27
+      * - Power-down current (nA)
+        - 1.16
+        - 1.98
+
+   The error at READY misses its 1% there as at the sign-off corners
+   (pending item). The supply current exceeds 1.0 uA at both crossings,
+   as the biquad's does at ff_hot_lowvdd (note 7), but the specification
+   judges it at tt alone, where it reads 0.975 uA.
