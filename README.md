@@ -36,7 +36,7 @@ fast phase lasts.
 ## 1. Results
 
 Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
-clean clone of commit 2b9dfbd (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose verdict
+clean clone of commit 62189d6 (its `build/signoff/ilinlog_biquad/spec/values.csv`, whose figures in the datasheet's tables are those of the CI run of 2b9dfbd), whose verdict
 is SIGNOFF PASS. Both integrators are simulated from their extracted layout (Magic, capacitance
 only), and every other block from its schematic (xschem leaf cells netlisted with the kit's devices,
 junction areas and estimated wire loads). Signoff's own table calls such a row "met on the
