@@ -91,27 +91,31 @@ def save(figure, path):
         raise Failure(f"{path} is {os.path.getsize(path)} bytes, over {LARGEST_PNG}")
 
 
-def corner_curves(root, bench, column):
+def corner_curves(root, bench, column, data=None):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         frequency, values = read_columns(
-            os.path.join(run_folder(root, bench, corner), f"{bench}.txt"), [column])
+            os.path.join(run_folder(root, bench, corner), data or f"{bench}.txt"), [column])
         axes.semilogx(frequency, values, color=COLOURS[corner], label=corner)
-    return figure, axes
+    return figure, axes, frequency
 
 
-def plot_response(root, path):
-    figure, axes = corner_curves(root, "response_curve", "gain_db")
+def finish_gain(figure, axes, lowest, path):
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Differential gain (dB)")
-    axes.set_ylim(-80, 5)
+    axes.set_ylim(lowest, 5)
     axes.grid(True, which="both", linewidth=0.4)
     axes.legend()
     save(figure, path)
 
 
+def plot_response(root, path):
+    figure, axes, _ = corner_curves(root, "response_curve", "gain_db")
+    finish_gain(figure, axes, -80, path)
+
+
 def plot_cmrr(root, path):
-    figure, axes = corner_curves(root, "cmrr_curve", "cmrr_db")
+    figure, axes, _ = corner_curves(root, "cmrr_curve", "cmrr_db")
     axes.plot([50], [40], "x", color="black", markersize=8, label="limit, 50 Hz")
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Common-mode rejection (dB)")

@@ -4,10 +4,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from datasheet_plots import COLOURS, CORNERS, SIZE, Failure, plt, read_columns, run_folder, save
+from datasheet_plots import Failure, corner_curves, finish_gain
 
 BENCH = "ladder_response_curve"
 
@@ -17,19 +16,10 @@ def ideal_db(frequency, cutoff=1000.0):
 
 
 def plot_ladder_response(root, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        frequency, gain = read_columns(
-            os.path.join(run_folder(root, BENCH, corner), "response_curve.txt"), ["gain_db"])
-        axes.semilogx(frequency, gain, color=COLOURS[corner], label=corner)
+    figure, axes, frequency = corner_curves(root, BENCH, "gain_db", "response_curve.txt")
     axes.semilogx(frequency, [ideal_db(f) for f in frequency], color="black",
                   linestyle="--", linewidth=0.8, label="ideal, 1 kHz")
-    axes.set_xlabel("Frequency (Hz)")
-    axes.set_ylabel("Differential gain (dB)")
-    axes.set_ylim(-100, 5)
-    axes.grid(True, which="both", linewidth=0.4)
-    axes.legend()
-    save(figure, path)
+    finish_gain(figure, axes, -100, path)
 
 
 def main(argv):
