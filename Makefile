@@ -103,8 +103,10 @@ layout-png: $(LAYOUT)/log_integrator.gds
 # Each block's shortest bench at the corners where the process, supply,
 # temperature and passive extremes pull against each other. The results are
 # recorded in the design notes.
-CROSSINGS       := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low
+CROSSINGS        := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low,ff_hot_high_lowvdd
 CROSSING_BENCHES := startup cmfb_loop integrator response cmrr distortion wakeup
+# The ladder keeps the five crossings of its own notes
+LADDER_CROSSINGS := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low
 LADDER_CROSSING_BENCHES := cmfb_loop response cmrr full_scale tones wakeup
 
 # The ladder runs even when the biquad's run ends with an error, and the
@@ -116,7 +118,7 @@ crossings: netlist rtl layout
 	    >build/crossings/crossings.log 2>&1; \
 	    status=$$?; cat build/crossings/crossings.log; \
 	signoff sim signoff/crossings/ladder.toml $(LADDER_CROSSING_BENCHES) \
-	    --corner $(CROSSINGS) --samples 0 -j 6 --out build/crossings/ladder \
+	    --corner $(LADDER_CROSSINGS) --samples 0 -j 6 --out build/crossings/ladder \
 	    >build/crossings/ladder.log 2>&1; \
 	    ladder_status=$$?; cat build/crossings/ladder.log; \
 	    [ $$status -eq 0 ] && [ $$ladder_status -eq 0 ]
