@@ -596,7 +596,8 @@ was designed, with ideal bias stand-ins around the block.
    copy, lags it. Its diode is now 8 units fed by 8 sources (twice the gm,
    33 nA more at tt), which gives a kick of -3.3% and a worst error of 0.83%
    at ff_hot_high (wakeup bench, extracted integrators). The rest of the
-   kick has another cause, not found yet. The crossing ss_hot_high then read
+   kick came from the E- mirrors, and the lag of the source line of note
+   5.8 now cancels it. The crossing ss_hot_high then read
    1.07% (section 7), and the settling phase became 42 cycles with 15 fast
    (section 5.7). READY rises 1.95 ms after PD falls, and the tone benches
    stop the clock at 76.75 periods (2.34 ms).
@@ -912,6 +913,85 @@ was designed, with ideal bias stand-ins around the block.
         - 15 of 42, after the compressor change, precharge replica at 33/8
           and 34/16 (note 1.19)
         - 0.95%, and at most 0.91% at every other corner and crossing (met)
+
+5.8 wakeup_error at a static full-scale input (at most 1% of full scale)
+   The wakeup bench judged the error at m = 0, +0.9 and -0.9 only, although
+   full scale is m = 1 and a static input may be present during the whole
+   wake-up. With m = +1 and -1 it read 1.08% at ff_hot_high (wakeup bench,
+   extracted integrators), and a single wake-up at ff, 1.62 V, 70 C with
+   high R and C read 1.12%. The bench now uses full scale, and that corner
+   is the crossing ff_hot_high_lowvdd of section 7.
+
+   At m = 0 the error was common mode, the output 0.79% low at READY at
+   ff_hot_high. The currents into the state a_p were read in a scratch
+   transient of the core at ff_hot_high with the controls as PWL sources
+   and fast stepped (schematic integrators). When fast falls every trimmed
+   current halves, and each follows with the lag of the node that sets it.
+   The charge that each group put on a_p against an ideal step was:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Current after fast (nA)
+        - Charge (fC)
+      * - E+ input and feedback
+        - +9.7
+        - +60
+      * - E- devices, direct
+        - +9.6
+        - +74
+      * - E- mirror outputs
+        - -19.3
+        - -215
+      * - Lift source and sink
+        - +9.6 and -9.6
+        - +73 and -47
+
+   The E- mirror outputs lag their devices by two mirror stages (11 us
+   against 8 us), and the sink line lags the DAC diode that it is copied
+   from. The net -56 fC on a_p (-18 to -29 fC on y_p) lowers the states by
+   about 1.3 mV, and this decays with the slowest common-mode pole, whose
+   time constant read from the output is about 500 us at ff_hot_high, so a
+   fifth of the kick is left at READY. At m = +1 and
+   -1 the side with little current took the larger part and the error split
+   into 0.78% common mode and 0.31% differential.
+
+   Each attempt below is a scratch core transient at ff_hot_high with fast
+   stepped, read 824 us after fast falls as at READY, against -0.63% of full
+   scale without a change, and then the wakeup bench:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Change
+        - Error
+      * - 1
+        - source line from two, four or eight NMOS copies of the sink line
+          into a PMOS diode, so the sources lag the sinks
+        - -0.92 to -1.21%. The copied line raised the outputs at rest from
+          25.7 to 29.6 nA and left them 3.0% of full scale low while fast
+          was up
+      * - 2
+        - source line through an ideal 1, 3 or 10 MOhm with 1 pF to VDDA
+        - -0.41, +0.01 and +1.55%, so a lag of about 3 us cancels the kick
+      * - 3
+        - source line through 10 segments of res_high_po_0p35 (254 um each)
+          and a 1.0 pF MIM capacitor to VDDA, cell trim_line_delay
+        - -0.05 to +0.09% at the six corners and the three crossings. The
+          wakeup bench reads 0.21 to 0.63% at m = 0 and +-1 at the six
+          corners (extracted integrators), ss_hot_high the worst (met)
+
+   The resistor is the reference's poly, so a high R lengthens the lag as
+   much as it lowers I0 and the current step. The cell carries no DC current, so no level, gain
+   or supply current moved, and it is instantiated last in the core, so the
+   seeded mismatch draws of the other blocks are unchanged (cmrr bench, three
+   samples at tt, identical before and after). Single wake-ups of the scratch
+   deck at m = 0, +-0.9 and +-1 read at most 0.67% at the six corners and
+   the three crossings (ss_hot_high at m = +0.9). What is left is mostly the
+   differential step from the precharged m = 0 levels, which the fast phase
+   does not finish at the lowest cutoffs.
 
 6. Layout of the integrator
 ---------------------------
@@ -1318,17 +1398,23 @@ was designed, with ideal bias stand-ins around the block.
 7. Crossings of the ranges
 --------------------------
 
-``make crossings`` runs each block's shortest bench once, outside CI, at five
+``make crossings`` runs each block's shortest bench once, outside CI, at six
 crossings of the ranges. The corners are ss_cold_low (ss, 1.62 V, 0 C, low R
 and C), ff_hot_lowvdd (ff, 1.62 V, 70 C, low R and C), ff_hot_high (ff, 1.98 V,
-70 C, high R and C), ss_hot_high (ss, 1.62 V, 70 C, high R and C) and
-ff_cold_low (ff, 1.98 V, 0 C, low R and C). The table below holds the run made
-after the power-down clamps, the co-simulation delay of 3 us, the half line
-and the pocket estimate (notes 4.5, 4.6, 6.7 and 6.9), with the extracted
-integrators and every other block as a schematic. The rejection is the
-nominal part, without mismatch samples, and the supply current is printed
-only, because its row is judged at tt. The command ends with an error for
-that reason, since the supply current reads 1.04 uA at ff_hot_lowvdd.
+70 C, high R and C), ss_hot_high (ss, 1.62 V, 70 C, high R and C),
+ff_cold_low (ff, 1.98 V, 0 C, low R and C) and ff_hot_high_lowvdd (ff,
+1.62 V, 70 C, high R and C). The first five columns of the table below hold
+the run made after the power-down clamps, the co-simulation delay of 3 us,
+the half line and the pocket estimate (notes 4.5, 4.6, 6.7 and 6.9), with
+the extracted integrators and every other block as a schematic. The lag of
+the source line (note 5.8) carries no DC current, and it moved neither the
+rejection at tt nor the output levels of the wakeup bench, so only the
+wake-up error was run again there, with the static input at full scale.
+The last column is the run of every crossing bench at ff_hot_high_lowvdd
+after that change. The rejection is the nominal part, without mismatch
+samples, and the supply current is printed only, because its row is judged
+at tt. The command ends with an error for that reason, since the supply
+current reads 1.04 uA at ff_hot_lowvdd.
 
 .. list-table::
    :header-rows: 1
@@ -1339,49 +1425,58 @@ that reason, since the supply current reads 1.04 uA at ff_hot_lowvdd.
      - ff_hot_high
      - ss_hot_high
      - ff_cold_low
+     - ff_hot_high_lowvdd
    * - Cutoff (Hz)
      - 1279
      - 1176
      - 716.2
      - 750.2
      - 1218
+     - 712.5
    * - DC gain (dB)
      - +0.42
      - +0.04
      - +0.01
      - +0.19
      - +0.22
+     - +0.01
    * - CMRR, nominal (dB)
      - 46.6
      - 46.6
      - 47.1
      - 46.8
      - 46.8
+     - 47.0
    * - THD at m = 0.5 (dB)
      - -59.7
      - -59.3
      - -58.3
      - -58.1
      - -59.6
+     - -58.1
    * - Output common-mode shift (%)
      - 0.18
      - 0.11
      - 0.33
      - 0.38
      - 0.19
+     - 0.25
    * - Output current at rest (nA)
      - 31.0
      - 34.4
      - 25.8
      - 27.6
      - 29.0
-   * - Wake-up error at READY (% of full scale)
-     - 0.50
+     - 25.8
+   * - Wake-up error at READY, m = 0 and +-1 (% of full scale)
+     - 0.23
+     - 0.21
+     - 0.33
      - 0.63
-     - 0.94
-     - 0.97
-     - 0.53
+     - 0.21
+     - 0.26
    * - READY (ms)
+     - 1.956
      - 1.956
      - 1.956
      - 1.956
@@ -1393,50 +1488,59 @@ that reason, since the supply current reads 1.04 uA at ff_hot_lowvdd.
      - 0.80
      - 0.80
      - 0.85
+     - 0.78
    * - Power-down current, worst interval (nA)
      - 0.61
      - 1.19
      - 1.39
      - 0.87
      - 0.68
+     - 1.19
    * - Output current in power-down (pA)
      - 3.2
      - 5.6
      - 4.3
      - 3.9
      - 3.6
+     - 4.7
    * - Common-mode loop phase margin (deg)
      - 67.6
      - 66.0
      - 61.9
      - 62.7
      - 67.1
+     - 62.0
    * - Loop gain at 50 Hz (dB)
      - 43.7
      - 43.6
      - 44.0
      - 43.9
      - 43.8
+     - 43.9
    * - Reference start-up (us)
      - 12.0
      - 14.6
      - 17.4
      - 15.4
      - 13.7
+     - 17.3
    * - Integrator cm_gain / dm_leak (I0)
      - 1.012 / 0.009
      - 0.981 / 0.006
      - 0.984 / 0.002
      - 1.003 / 0.005
      - 0.995 / 0.005
+     - 0.981 / 0.006
 
 ff_hot_high, where the output common-mode shift once missed, ss_hot_high,
 where the wake-up error row missed until the sequencer change of section 5.7,
 and ff_cold_low, where the co-simulation once stopped (note 4.5), are corners
-of the filter's configuration, so every row runs at all three in CI. Before
-the changes of notes 4.6 and 6.7 the same run read a wake-up error of 0.49 /
-0.62 / 0.91 / 0.95% at the first four crossings and a cutoff of 719.3 Hz at
-ff_hot_high.
+of the filter's configuration, so every row runs at all three in CI.
+ff_hot_high_lowvdd once gave the worst wake-up error under a static
+full-scale input (note 5.8) and holds the lowest cutoff of the fast devices.
+Before the changes of notes 4.6 and 6.7 the same run read a wake-up error of
+0.49 / 0.62 / 0.91 / 0.95% at the first four crossings, with the static input
+at 0.9 of full scale, and a cutoff of 719.3 Hz at ff_hot_high.
 
 8. Real-number model
 --------------------

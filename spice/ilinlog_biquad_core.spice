@@ -10,7 +10,7 @@
 
 xreference vdda vss bias_en iref bias_reference
 xmirror    vdda vss bias_en fast trim2 trim1 trim0 iref
-+          pbias_trim nbias_trim pbias_fixed nbias_fixed bias_mirror
++          pbias_dac nbias_trim pbias_fixed nbias_fixed bias_mirror
 
 * ------------------------------------------------------------------------------
 * Input compressor and common-mode loop
@@ -48,6 +48,16 @@ xreplica vdda vss bias_en pre vpre_a vpre_y inject rail casc
 xexpander vss casc y_p y_n outp outn exp_expander
 
 * ------------------------------------------------------------------------------
+* Lag of the trimmed source line
+* ------------------------------------------------------------------------------
+
+* When fast falls, the sink line, copied from the DAC diode, and the E- mirrors
+* lag the diode by a few us. The sources take the diode's line through an RC
+* of about the same lag, so every state's sources and sinks fall together.
+* Placed last, so the seeded mismatch draws of the other blocks stay as they were.
+xdelay vdda vss pbias_dac pbias_trim trim_line_delay
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ------------------------------------------------------------------------------
 
@@ -59,6 +69,7 @@ cw_ly_p    ly_p        vss 40f
 cw_ly_n    ly_n        vss 40f
 cw_cmsense cm_sense    vss 40f
 cw_cmctrl  cm_ctrl     vss 20f
+cw_pd      pbias_dac   vss 20f
 cw_pt      pbias_trim  vss 100f
 cw_nt      nbias_trim  vss 100f
 cw_pf      pbias_fixed vss 100f
