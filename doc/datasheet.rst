@@ -24,7 +24,9 @@ into output currents. The compressor's diodes are half units, so they run at
 the current density of the states and of the expander's units, and the kit's
 weak-inversion slope cancels between input and output. A PTAT beta-multiplier reference and a trimmed mirror
 bias every block, and a precharge replica sets the integrator states before
-they settle. A wake-up sequencer, clocked from CLK, releases the bias, the
+they settle. The trimmed PMOS sources take the mirror's line through an RC
+(trim_line_delay) that lags it as much as the sink line and the E- mirrors
+lag, so the states take no common-mode kick when the fast phase ends. A wake-up sequencer, clocked from CLK, releases the bias, the
 precharge and a fast settling phase in turn after PD falls, and then asserts
 READY. The block diagram is shown below.
 
@@ -37,6 +39,7 @@ READY. The block diagram is shown below.
          │   ▼      │            precharge_replica ─► precharge, injection, drain rail
          │  cmfb_ota
     TRIM[2:0] ─► bias_mirror ◄── bias_reference (PTAT beta multiplier, start-up)
+                    └─► trim_line_delay ─► source line of every trimmed PMOS source
     CLK, PD ─► wake_sequencer ─► bias_en, pre, fast ;  READY ◄─
 
 2. Pins
@@ -224,8 +227,8 @@ READY therefore rises 63 to 64 clock periods after PD falls, depending on
 where in the period PD falls, which is 1.92 to 1.95 ms at 32.768 kHz. The
 benches read 1.956 ms, because the outputs of the co-simulated sequencer
 lag its clock edge by 3 us. The wake-up error row gives the output's distance from its final value at that
-moment, for static inputs at m = 0, +0.9 and -0.9. A static input may be
-present during the whole wake-up. The clock can stop low after READY,
+moment, for static inputs at m = 0 and at full scale, m = +1 and -1. A static
+input may be present during the whole wake-up. The clock can stop low after READY,
 because the sequencer then holds its state and the filter needs no clock.
 
 5.3 Trim

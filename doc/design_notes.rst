@@ -993,6 +993,13 @@ was designed, with ideal bias stand-ins around the block.
    differential step from the precharged m = 0 levels, which the fast phase
    does not finish at the lowest cutoffs.
 
+   The RC also smooths the source line's dip when bias_en rises, which the
+   DAC line's kicker used to pass on, so the states charge more slowly
+   before the precharge. cm_ctrl comes within 2% of its level 238 / 315 /
+   186 us after bias_en rises at tt / slow / ff_hot_high, against 191 / 291
+   / 100 us before (scratch single wake-ups at m = 0), still inside the
+   bias phase of 366 us, and the precharge then sets the states as before.
+
 6. Layout of the integrator
 ---------------------------
 

@@ -16,6 +16,7 @@ tied to their sources in deep n-well.
       │   ▼      │            precharge_replica ─► precharge, injection, drain rail
       │  cmfb_ota
  TRIM[2:0] ─► bias_mirror ◄── bias_reference (PTAT beta multiplier, start-up)
+                 └─► trim_line_delay ─► source line of every trimmed PMOS source
  CLK, PD ─► wake_sequencer ─► bias_en, pre, fast ;  READY ◄─
 ```
 
@@ -35,9 +36,9 @@ fast phase lasts.
 
 ## 1. Results
 
-Every figure below comes from the `signoff run signoff/ilinlog_biquad.toml` that `.ci/run` made on a
-clean clone of commit 62189d6 (its `build/signoff/ilinlog_biquad/spec/values.csv`, whose figures in the datasheet's tables are those of the CI run of 2b9dfbd), whose verdict
-is SIGNOFF PASS. Both integrators are simulated from their extracted layout (Magic, capacitance
+Every figure below comes from `signoff run signoff/ilinlog_biquad.toml` on commit f1684c3 in the
+project's working tree, outside CI (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose
+verdict is SIGNOFF PASS. Both integrators are simulated from their extracted layout (Magic, capacitance
 only), and every other block from its schematic (xschem leaf cells netlisted with the kit's devices,
 junction areas and estimated wire loads). Signoff's own table calls such a row "met on the
 schematic", because not every block of the bench is drawn. The corners are tt (1.8 V, 27 C), slow
@@ -64,20 +65,20 @@ are listed in `signoff/pending`.
 | Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 946 Hz | 772 Hz | 1182 Hz | 716 Hz | 750 Hz | 1218 Hz | response |
 | CMRR at 50 Hz, nominal | at least 40 dB | 46.7 dB | 46.8 dB | 46.7 dB | 47.1 dB | 46.8 dB | 46.8 dB | cmrr |
 | CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.1 dB | 41.4 dB | 43.2 dB | | | | cmrr |
-| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.28 % | 0.49 % | 0.11 % | 0.33 % | 0.38 % | 0.19 % | distortion |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.19 % | 0.33 % | 0.11 % | 0.27 % | 0.21 % | 0.17 % | distortion |
 | THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -58.9 dB | -56.8 dB | -59.3 dB | -58.3 dB | -58.1 dB | -59.6 dB | distortion |
 | Power-down release to READY | at most 2 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | wakeup |
-| Output error at READY, worst of m = 0, +0.9, -0.9 | at most 1% of full scale | 0.69 % | 0.84 % | 0.62 % | 0.94 % | 0.96 % | 0.53 % | wakeup |
+| Output error at READY, worst of m = 0, +1, -1 | at most 1% of full scale | 0.40 % | 0.21 % | 0.21 % | 0.33 % | 0.63 % | 0.21 % | wakeup |
 | Analog supply current after READY | at most 1.0 uA at tt | 0.799 uA | | | | | | wakeup |
 | Analog power-down current, worst of three intervals | at most 20 nA at fast | | | 1.39 nA | | | | wakeup |
-| Output current in power-down (own row) | at most 1 nA | 4.2 pA | 2.9 pA | 5.4 pA | 4.3 pA | 3.9 pA | 3.6 pA | wakeup |
-| Output current per side at rest (own row) | 15 to 45 nA | 27.5 nA | 23.1 nA | 34.4 nA | 25.8 nA | 27.6 nA | 29.0 nA | distortion |
+| Output current in power-down (own row) | at most 1 nA | 4.3 pA | 3.0 pA | 5.6 pA | 4.6 pA | 4.1 pA | 3.6 pA | wakeup |
+| Output current per side at rest (own row) | 15 to 45 nA | 27.6 nA | 23.2 nA | 34.5 nA | 25.8 nA | 27.7 nA | 29.0 nA | distortion |
 | Common-mode loop phase margin | at least 45 deg | 65.2 deg | 64.1 deg | 65.9 deg | 61.9 deg | 62.7 deg | 67.1 deg | cmfb_loop |
 | Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | 13.7 us | startup |
-| THD at m = 1 (own row) | at most -30 dB | -45.9 dB | -38.4 dB | -53.7 dB | -43.6 dB | -45.2 dB | -48.7 dB | noise |
+| THD at m = 1 (own row) | at most -30 dB | -45.9 dB | -38.4 dB | -53.8 dB | -43.7 dB | -45.2 dB | -48.7 dB | noise |
 | Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.8 dB | 49.6 dB | 47.6 dB | 50.0 dB | 49.2 dB | 48.2 dB | noise |
 | Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 3.78 % | 0.73 % | 3.37 % | 5.81 % | 0.73 % | 3.37 % | trim |
-| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch) | at most 3% | 2.74 % | 2.97 % | 2.54 % | | | | cmrr |
+| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch, one seeded draw, while draws of 30 have spread from 3.0 to 5.5% in design notes 5.4, so the aim is not met on every draw) | at most 3% | 2.74 % | 2.97 % | 2.54 % | | | | cmrr |
 | THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -22.0 dB | | | | | full_scale |
 | Model cutoff against the transistors (model and schematic) | at most 5% | 0.72 % | 0.64 % | 0.91 % | 0.84 % | 0.70 % | 0.82 % | model |
 | Model quiescent output against the transistors (own row) | at most 3% | 0.32 % | 1.12 % | 2.04 % | 2.09 % | 0.47 % | 0.61 % | model |
@@ -156,7 +157,7 @@ make test        # own tests of the bench measurements and datasheet tables, the
 make layout-png  # redraws doc/log_integrator.png from the integrator's GDS (needs $PYTHON_EXE with klayout)
 make sequencer   # the sequencer's self-checking bench around the model, in Icarus
 make flow        # the stock OpenROAD flow of the sequencer, into build/flow
-make crossings   # each block's shortest bench at five crossings of the ranges, outside CI
+make crossings   # each block's shortest bench at six crossings of the ranges, outside CI
 make datasheet-ladder
                  # the ladder's response plot against the ideal, outside CI
 make model-records
