@@ -51,10 +51,12 @@ xexpander vss casc y_p y_n outp outn exp_expander
 * Lag of the trimmed source line
 * ------------------------------------------------------------------------------
 
-* When fast falls, the sink line, copied from the DAC diode, and the E- mirrors
-* lag the diode by a few us. The sources take the diode's line through an RC
-* of about the same lag, so every state's sources and sinks fall together.
-* Placed last, so the seeded mismatch draws of the other blocks stay as they were.
+* When fast falls, the E- mirror outputs lag their devices by two mirror
+* stages and hold back more charge than every other term of a state. The
+* sources take the DAC diode's line through an RC that lags it by 6 to 10 us,
+* so the charge that the sources hold back matches it and the states take no
+* net common-mode kick. Placed last, so the seeded mismatch draws of the other
+* blocks stay as they were.
 xdelay vdda vss pbias_dac pbias_trim trim_line_delay
 
 * ------------------------------------------------------------------------------

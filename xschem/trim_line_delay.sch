@@ -10,8 +10,8 @@ C {iopin.sym} -20 -170 0 0 {name=p2 lab=vss}
 C {ipin.sym} -20 -140 0 0 {name=p3 lab=pbias_dac}
 C {opin.sym} -20 -110 0 0 {name=p4 lab=pbias_trim}
 T {Series poly, 10 segments of res_high_po_0p35} 200 -260 0 0 0.4 0.4 {}
-T {The sink line is copied from the DAC diode and lags it. The sources take the same line} 200 -230 0 0 0.22 0.22 {}
-T {through this RC, so both arrive together at the states when fast falls.} 200 -205 0 0 0.22 0.22 {}
+T {When fast falls the E- mirror outputs of the integrators lag by two mirror stages. The sources take} 200 -230 0 0 0.22 0.22 {}
+T {the DAC diode's line through this RC, so the charge that they hold back matches the mirrors'.} 200 -205 0 0 0.22 0.22 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 -80 0 0 {name=R1 L=254 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -110 0 1 {name=l1 lab=r1}
 C {lab_pin.sym} 240 -50 0 1 {name=l2 lab=pbias_dac}
@@ -57,5 +57,5 @@ T {Line capacitor} 200 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 200 0 0 {name=C1 model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 170 0 0 {name=l31 lab=pbias_trim}
 C {lab_pin.sym} 240 230 0 0 {name=l32 lab=vdda}
-T {1.0 pF to VDDA, holds V_SG. With the line's gates it gives about 3 us,} 330 192 0 0 0.2 0.2 {}
-T {the lag of the sink line behind the DAC diode} 330 212 0 0 0.2 0.2 {}
+T {1.0 pF to VDDA, holds V_SG. With the line's gates the lag is 6 to 10 us,} 330 192 0 0 0.2 0.2 {}
+T {about that of the E- mirror outputs} 330 212 0 0 0.2 0.2 {}
