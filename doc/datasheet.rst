@@ -25,8 +25,8 @@ the current density of the states and of the expander's units, and the kit's
 weak-inversion slope cancels between input and output. A PTAT beta-multiplier reference and a trimmed mirror
 bias every block, and a precharge replica sets the integrator states before
 they settle. The trimmed PMOS sources take the mirror's line through an RC
-(trim_line_delay) that lags it as much as the sink line and the E- mirrors
-lag, so the states take no common-mode kick when the fast phase ends. A wake-up sequencer, clocked from CLK, releases the bias, the
+(trim_line_delay) that lags it about as much as the integrators' E- mirrors
+lag, so the states take no net common-mode kick when the fast phase ends. A wake-up sequencer, clocked from CLK, releases the bias, the
 precharge and a fast settling phase in turn after PD falls, and then asserts
 READY. The block diagram is shown below.
 
@@ -335,10 +335,11 @@ and also runs the model bench, the sequencer's self-checking Icarus bench
 around the model and the stock OpenROAD flow of the sequencer on
 sky130_fd_sc_hd at its slow and fast corners with a 5% derate. The drawn
 integrator has a configuration of its own, which runs Magic's and KLayout's
-DRC, the LVS match and its own row. Five crossings of the ranges
-(ss_cold_low, ff_hot_lowvdd, ff_hot_high, ss_hot_high and ff_cold_low) were
-run once outside the sign-off on each block's shortest bench, and
-ff_hot_high, ss_hot_high and ff_cold_low are also corners of the sign-off.
+DRC, the LVS match and its own row. Six crossings of the ranges
+(ss_cold_low, ff_hot_lowvdd, ff_hot_high, ss_hot_high, ff_cold_low and
+ff_hot_high_lowvdd) were run once outside the sign-off on each block's
+shortest bench, and ff_hot_high, ss_hot_high, ff_cold_low and
+ff_hot_high_lowvdd are also corners of the sign-off.
 The results of those runs are kept in the design notes.
 
 Each planted fault below is a patch applied to a copy, and the sign-off

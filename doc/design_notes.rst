@@ -975,7 +975,8 @@ was designed, with ideal bias stand-ins around the block.
           was up
       * - 2
         - source line through an ideal 1, 3 or 10 MOhm with 1 pF to VDDA
-        - -0.41, +0.01 and +1.55%, so a lag of about 3 us cancels the kick
+        - -0.41, +0.01 and +1.55%, so an ideal 3 MOhm with 1 pF cancels
+          the kick
       * - 3
         - source line through 10 segments of res_high_po_0p35 (254 um each)
           and a 1.0 pF MIM capacitor to VDDA, cell trim_line_delay
@@ -984,8 +985,28 @@ was designed, with ideal bias stand-ins around the block.
           corners (extracted integrators), ss_hot_high the worst (met)
 
    The resistor is the reference's poly, so a high R lengthens the lag as
-   much as it lowers I0 and the current step. The cell carries no DC current, so no level, gain
-   or supply current moved, and it is instantiated last in the core, so the
+   much as it lowers I0 and the current step. With the line's own gates the
+   cell lags the DAC diode by 9.6 us at ss_hot_high and 6.5 us at
+   ff_cold_low (63% points after fast falls, core transients of the review
+   in design review section 13), against 2.2 us for the sink line and
+   about 12 us for the E- mirror node of integrator 1 without the cell.
+   The sources therefore
+   fall after the sinks, and the cell balances the charge of the E- mirrors
+   rather than the lag of the sink line. 20 us after fast falls the A
+   states are 0.21 mV and the Y states 1.65 mV high, against 1.75 and
+   1.74 mV low without the cell, and the output stands up to 12.6% above
+   its final value for a few tens of microseconds (ss_hot_high, m = +1),
+   long before READY.
+
+   The line's capacitance to VSS (resistor bodies, wire and gate overlap,
+   about 0.26 pF) now sits behind 2.9 MOhm, so the supply rejection is 2
+   to 4 dB worse. A volt on VDDA moves the differential output by 12.6
+   nA at 1 kHz and 0.96 nA at 63 Hz, against 8.6 and 0.74 nA without the
+   cell (AC runs of the review at ss_hot_high, m = +1). The specification
+   sets no row on supply rejection.
+
+   The cell carries no DC current, so no level, gain or supply current
+   moved, and it is instantiated last in the core, so the
    seeded mismatch draws of the other blocks are unchanged (cmrr bench, three
    samples at tt, identical before and after). Single wake-ups of the scratch
    deck at m = 0, +-0.9 and +-1 read at most 0.67% at the six corners and
@@ -1543,8 +1564,9 @@ ff_hot_high, where the output common-mode shift once missed, ss_hot_high,
 where the wake-up error row missed until the sequencer change of section 5.7,
 and ff_cold_low, where the co-simulation once stopped (note 4.5), are corners
 of the filter's configuration, so every row runs at all three in CI.
-ff_hot_high_lowvdd once gave the worst wake-up error under a static
-full-scale input (note 5.8) and holds the lowest cutoff of the fast devices.
+ff_hot_high_lowvdd, which gave the worst wake-up error under a static
+full-scale input before note 5.8 and holds the lowest cutoff of the fast
+devices, is a corner of the configuration as well.
 Before the changes of notes 4.6 and 6.7 the same run read a wake-up error of
 0.49 / 0.62 / 0.91 / 0.95% at the first four crossings, with the static input
 at 0.9 of full scale, and a cutoff of 719.3 Hz at ff_hot_high.

@@ -762,3 +762,58 @@ seeds, area and CI time were not checked. The findings are listed below.
        common-mode poles are 0.46, 1.16, 2.43 and 2.85 wc.
      - The notes quote the measured 0.28 (design notes 10.6).
      - printed by the response bench
+
+13. Review of the lag of the trimmed source line
+------------------------------------------------
+
+The lag of the trimmed source line (the cell trim_line_delay between the DAC
+diode's line and every trimmed PMOS source) and the wakeup bench at a static
+full-scale input were given, with the specification alone and the netlists
+of the change, to a reviewer who had no part in them. The reviewer ran the
+wakeup bench at the six corners and three crossings, and scratch copies of
+it and of the core with the cell removed, at other inputs and trim codes,
+with AC and .noise decks. Mismatch samples, the other benches, the ladder
+and a full sign-off run were not part of the review. W1 is the fault that
+led to the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 40 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - With a static full-scale input (m = +1 or -1) the error at READY read
+       1.08% at ff_hot_high and 1.11% at ff, 1.62 V, 70 C, high R and C.
+     - trim_line_delay cancels the kick when fast falls (design notes 5.8).
+     - wakeup_error at m = 0 and +-1, every corner
+   * - D1
+     - low
+     - The comments gave the cell the sink line's lag of about 3 us. It lags
+       the DAC diode by 6.5 to 9.6 us, as long as the E- mirrors, and the Y
+       states step 1.65 mV up when fast falls.
+     - Comments and design notes 5.8 give the measured lags.
+     - wakeup_error
+   * - D2
+     - low
+     - ff_hot_high_lowvdd, which missed the row before the change, ran only
+       outside CI, and ss_hot_high read 1.016% without the cell.
+     - ff_hot_high_lowvdd is a corner of the filter's configuration.
+     - every row at ff_hot_high_lowvdd
+   * - D3
+     - low
+     - A volt on VDDA moves the differential output by 12.6 nA at 1 kHz
+       against 8.6 nA before (ss_hot_high, m = +1), because 0.26 pF of the
+       line to VSS sits behind 2.9 MOhm.
+     - None. The specification sets no supply-rejection row (design notes
+       5.8).
+     - none
+
+Checked with no fault: start-up and precharge levels, power-down currents,
+static inputs of m = 0.5, 0.75 and -0.5, trim codes 7 and 2, the output
+noise (97.5 pA with and without the cell at ss_hot_high), and the planted
+fault patches, which still apply.

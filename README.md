@@ -36,15 +36,16 @@ fast phase lasts.
 
 ## 1. Results
 
-Every figure below comes from `signoff run signoff/ilinlog_biquad.toml` on commit f1684c3 in the
+Every figure below comes from `signoff run signoff/ilinlog_biquad.toml` on commit bc20670 in the
 project's working tree, outside CI (its `build/signoff/ilinlog_biquad/spec/values.csv`), whose
 verdict is SIGNOFF PASS. Both integrators are simulated from their extracted layout (Magic, capacitance
 only), and every other block from its schematic (xschem leaf cells netlisted with the kit's devices,
 junction areas and estimated wire loads). Signoff's own table calls such a row "met on the
 schematic", because not every block of the bench is drawn. The corners are tt (1.8 V, 27 C), slow
-(ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C) and three crossings of the
+(ss, 1.62 V, 0 C, high R and C), fast (ff, 1.98 V, 70 C, low R and C) and four crossings of the
 ranges that once missed a row or stopped a run, ff_hot_high (ff, 1.98 V, 70 C, high R and C),
-ss_hot_high (ss, 1.62 V, 70 C, high R and C) and ff_cold_low (ff, 1.98 V, 0 C, low R and C). The
+ss_hot_high (ss, 1.62 V, 70 C, high R and C), ff_cold_low (ff, 1.98 V, 0 C, low R and C) and
+ff_hot_high_lowvdd (ff, 1.62 V, 70 C, high R and C). The
 other crossings are run by `make crossings`, and their results are in the design notes.
 
 The datasheet (`doc/datasheet.rst`) gives the same rows with their views, together with the pins,
@@ -58,33 +59,33 @@ and the project's own rows. Where the specification sets a row at one corner (ga
 current at tt, power-down current at fast), only that corner is run. The open items of the project
 are listed in `signoff/pending`.
 
-| Figure | Limit | tt | slow | fast | ff_hot_high | ss_hot_high | ff_cold_low | Bench |
-|---|---|---|---|---|---|---|---|---|
-| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | +0.25 dB | | | | | | function |
-| Rejection of 6 kHz against 200 Hz | at least 20 dB | 33.1 dB | 36.7 dB | 29.1 dB | 37.8 dB | 37.1 dB | 28.6 dB | function |
-| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 946 Hz | 772 Hz | 1182 Hz | 716 Hz | 750 Hz | 1218 Hz | response |
-| CMRR at 50 Hz, nominal | at least 40 dB | 46.7 dB | 46.8 dB | 46.7 dB | 47.1 dB | 46.8 dB | 46.8 dB | cmrr |
-| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.1 dB | 41.4 dB | 43.2 dB | | | | cmrr |
-| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.19 % | 0.33 % | 0.11 % | 0.27 % | 0.21 % | 0.17 % | distortion |
-| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -58.9 dB | -56.8 dB | -59.3 dB | -58.3 dB | -58.1 dB | -59.6 dB | distortion |
-| Power-down release to READY | at most 2 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | wakeup |
-| Output error at READY, worst of m = 0, +1, -1 | at most 1% of full scale | 0.40 % | 0.21 % | 0.21 % | 0.33 % | 0.63 % | 0.21 % | wakeup |
-| Analog supply current after READY | at most 1.0 uA at tt | 0.799 uA | | | | | | wakeup |
-| Analog power-down current, worst of three intervals | at most 20 nA at fast | | | 1.39 nA | | | | wakeup |
-| Output current in power-down (own row) | at most 1 nA | 4.3 pA | 3.0 pA | 5.6 pA | 4.6 pA | 4.1 pA | 3.6 pA | wakeup |
-| Output current per side at rest (own row) | 15 to 45 nA | 27.6 nA | 23.2 nA | 34.5 nA | 25.8 nA | 27.7 nA | 29.0 nA | distortion |
-| Common-mode loop phase margin | at least 45 deg | 65.2 deg | 64.1 deg | 65.9 deg | 61.9 deg | 62.7 deg | 67.1 deg | cmfb_loop |
-| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | 13.7 us | startup |
-| THD at m = 1 (own row) | at most -30 dB | -45.9 dB | -38.4 dB | -53.8 dB | -43.7 dB | -45.2 dB | -48.7 dB | noise |
-| Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.8 dB | 49.6 dB | 47.6 dB | 50.0 dB | 49.2 dB | 48.2 dB | noise |
-| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 3.78 % | 0.73 % | 3.37 % | 5.81 % | 0.73 % | 3.37 % | trim |
-| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch, one seeded draw, while draws of 30 have spread from 3.0 to 5.5% in design notes 5.4, so the aim is not met on every draw) | at most 3% | 2.74 % | 2.97 % | 2.54 % | | | | cmrr |
-| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -22.0 dB | | | | | full_scale |
-| Model cutoff against the transistors (model and schematic) | at most 5% | 0.72 % | 0.64 % | 0.91 % | 0.84 % | 0.70 % | 0.82 % | model |
-| Model quiescent output against the transistors (own row) | at most 3% | 0.32 % | 1.12 % | 2.04 % | 2.09 % | 0.47 % | 0.61 % | model |
-| Failures of the sequencer's Icarus bench (RTL) | 0 | 0 | | | | | | sequencer |
-| Worst setup and hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 24412 ns, 0.125 ns | | | | | | flow |
-| Routing, DRC and antenna violations (routed) | 0 | 0 | | | | | | flow |
+| Figure | Limit | tt | slow | fast | ff_hot_high | ss_hot_high | ff_cold_low | ff_hot_high_lowvdd | Bench |
+|---|---|---|---|---|---|---|---|---|---|
+| Passband gain at 200 Hz (function_typical) | -1 to +1 dB at tt | +0.25 dB | | | | | | | function |
+| Rejection of 6 kHz against 200 Hz | at least 20 dB | 33.1 dB | 36.7 dB | 29.1 dB | 37.8 dB | 37.1 dB | 28.6 dB | 37.9 dB | function |
+| Cutoff at mid-scale trim | 0.7 to 1.4 kHz | 946 Hz | 772 Hz | 1182 Hz | 716 Hz | 750 Hz | 1218 Hz | 713 Hz | response |
+| CMRR at 50 Hz, nominal | at least 40 dB | 46.7 dB | 46.8 dB | 46.7 dB | 47.1 dB | 46.8 dB | 46.8 dB | 47.0 dB | cmrr |
+| CMRR at 50 Hz, worst of 30 mismatch samples | at least 40 dB | 42.1 dB | 41.4 dB | 43.2 dB | | | | | cmrr |
+| Output common-mode shift, 200 Hz at m = 0.5 | at most 1% | 0.19 % | 0.33 % | 0.11 % | 0.27 % | 0.21 % | 0.17 % | 0.25 % | distortion |
+| THD, 200 Hz at m = 0.5 (extracted integrators) | at most -40 dB | -58.9 dB | -56.8 dB | -59.3 dB | -58.3 dB | -58.1 dB | -59.6 dB | -58.1 dB | distortion |
+| Power-down release to READY | at most 2 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | 1.956 ms | wakeup |
+| Output error at READY, worst of m = 0, +1, -1 | at most 1% of full scale | 0.40 % | 0.21 % | 0.21 % | 0.33 % | 0.63 % | 0.21 % | 0.26 % | wakeup |
+| Analog supply current after READY | at most 1.0 uA at tt | 0.799 uA | | | | | | | wakeup |
+| Analog power-down current, worst of three intervals | at most 20 nA at fast | | | 1.39 nA | | | | | wakeup |
+| Output current in power-down (own row) | at most 1 nA | 4.3 pA | 3.0 pA | 5.6 pA | 4.6 pA | 4.1 pA | 3.6 pA | 4.7 pA | wakeup |
+| Output current per side at rest (own row) | 15 to 45 nA | 27.6 nA | 23.2 nA | 34.5 nA | 25.8 nA | 27.7 nA | 29.0 nA | 25.8 nA | distortion |
+| Common-mode loop phase margin | at least 45 deg | 65.2 deg | 64.1 deg | 65.9 deg | 61.9 deg | 62.7 deg | 67.1 deg | 62.0 deg | cmfb_loop |
+| Reference start-up after bias enable | at most 200 us | 14.5 us | 14.4 us | 14.7 us | 17.4 us | 15.4 us | 13.7 us | 17.3 us | startup |
+| THD at m = 1 (own row) | at most -30 dB | -45.9 dB | -38.4 dB | -53.8 dB | -43.7 dB | -45.2 dB | -48.7 dB | -43.4 dB | noise |
+| Dynamic range, .noise estimate (stretch) | at least 55 dB | 48.8 dB | 49.6 dB | 47.6 dB | 50.0 dB | 49.2 dB | 48.2 dB | 50.0 dB | noise |
+| Best trimmed cutoff against 1 kHz at 27 C, 1.8 V (stretch) | at most 6% | 3.78 % | 0.73 % | 3.37 % | 5.81 % | 0.73 % | 3.37 % | 5.81 % | trim |
+| Sigma of the 50 Hz gain over 30 samples, of its mean (stretch, one seeded draw, while draws of 30 have spread from 3.0 to 5.5% in design notes 5.4, so the aim is not met on every draw) | at most 3% | 2.74 % | 2.97 % | 2.54 % | | | | | cmrr |
+| THD at m = 1, worst of 30 mismatch samples (stretch) | at most -30 dB | | -22.0 dB | | | | | | full_scale |
+| Model cutoff against the transistors (model and schematic) | at most 5% | 0.72 % | 0.64 % | 0.91 % | 0.84 % | 0.70 % | 0.82 % | 0.83 % | model |
+| Model quiescent output against the transistors (own row) | at most 3% | 0.32 % | 1.12 % | 2.04 % | 2.09 % | 0.47 % | 0.61 % | 1.87 % | model |
+| Failures of the sequencer's Icarus bench (RTL) | 0 | 0 | | | | | | | sequencer |
+| Worst setup and hold slack, slow and fast, 5% derate (routed) | at least 0 ns | 24412 ns, 0.125 ns | | | | | | | flow |
+| Routing, DRC and antenna violations (routed) | 0 | 0 | | | | | | | flow |
 
 The drawn integrator has its own configuration, `signoff/log_integrator.toml`, in the same run.
 It passes Magic's and KLayout's DRC and the LVS match, its planted layout fault is caught by the
