@@ -103,10 +103,10 @@ layout-png: $(LAYOUT)/log_integrator.gds
 # Each block's shortest bench at the corners where the process, supply,
 # temperature and passive extremes pull against each other. The results are
 # recorded in the design notes.
-CROSSINGS        := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low,ff_hot_high_lowvdd
-CROSSING_BENCHES := startup cmfb_loop integrator response cmrr distortion wakeup
 # The ladder keeps the five crossings of its own notes
 LADDER_CROSSINGS := ss_cold_low,ff_hot_lowvdd,ff_hot_high,ss_hot_high,ff_cold_low
+CROSSINGS        := $(LADDER_CROSSINGS),ff_hot_high_lowvdd
+CROSSING_BENCHES := startup cmfb_loop integrator response cmrr distortion wakeup
 LADDER_CROSSING_BENCHES := cmfb_loop response cmrr full_scale tones wakeup
 
 # The ladder runs even when the biquad's run ends with an error, and the
